@@ -1,0 +1,64 @@
+# Hosbiq build: leaf schematics, the joined netlist, the typical run and the tests
+
+CELLS := bias ota follower output_follower
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all setup schematics netlist typical budget plots test pytest signoff clean
+
+all: netlist
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# schematics are typed out from the hand-written leaf subcircuits
+schematics: $(CELLS:%=xschem/%.sch)
+
+xschem/%.sch: cells/%.spice tools/schematic.py
+	python3 tools/schematic.py $< $@
+
+# xschem wants its user folder even where HOME is empty, and memory undo for runs in parallel
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem $< > build/xschem/$*.log 2>&1
+	@grep -q "^\.subckt $* " $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1; }
+
+netlist: build/netlist/hosbiq.spice
+
+build/netlist/hosbiq.spice: spice/hosbiq.spice $(CELLS:%=build/xschem/%.spice)
+	@mkdir -p build/netlist
+	{ echo "* hosbiq with its leaf cells, joined by make"; cat $^; } > $@
+
+# the filter at typical: every bench once, figures printed
+typical: setup netlist
+	for bench in ac tone noise stability startup ota_supply; do \
+	  signoff sim signoff/hosbiq.toml $$bench --corner tt || exit 1; done
+
+budget: setup
+	$(PYTHON) -m hosbiq.budget
+
+# plots for the README, from the raw files of the last whole signoff run
+plots: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[plot]'
+	$(PYTHON) tools/plots.py
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup netlist
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; done
+
+test: pytest signoff
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,24 @@
+* hosbiq output noise, 1 kHz to 200 MHz
+
+.param vdd=1.8 vcm=0.9
+* KLU gives wrong noise, so the sparse solver is asked for by name
+.options sparse
+
+Vsupply vdd 0 {vdd}
+Vref vcm 0 {vcm}
+Vdrive drive 0 dc {vcm} ac 1
+Rsource drive in 100
+Cload out 0 1p
+xdut vdd 0 vcm in out hosbiq
+
+.control
+set num_threads=1
+ac dec 20 1k 200meg
+write noise.raw v(out) v(drive)
+set appendwrite
+noise v(out) vdrive dec 50 1k 1g
+setplot noise1
+write noise.raw onoise_spectrum
+.endc
+
+.end

@@ -1,0 +1,104 @@
+* output_follower: unity-gain buffer that drives the filter output
+.subckt output_follower vdd vss inp inn out ib
+
+* reference: 24/0.5 unit holds ib at 0.73 V or less at ss -40 C with IB x1.6
+XM10 ib ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* pbias leg: one unit
+XM11 pbias ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* pbias reference: one source unit, so each source copies 25 uA
+XM12 pref pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* pbias cascode: half a fold cascode at half its current, so the reference sees the sources' own Vsd
+XM15 pbias pcasc pref vdd sky130_fd_pr__pfet_01v8 L=0.2 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* pcasc leg: one unit
+XM13 pcasc ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* pcasc diode: 0.9/0.2 at 25 uA leaves the sources 60 mV or more over Vdsat, same L as the cascodes
+XM14 pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=0.9 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* pair: lvt 120/0.35 near weak inversion, gm 3.7 mS at 186 uA puts the closed-loop pole near 590 MHz with 1.1 pF
+XM1 fold_inp inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=120 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* pair: lvt 120/0.35 near weak inversion, gm 3.7 mS at 186 uA puts the closed-loop pole near 590 MHz with 1.1 pF
+XM2 fold_inn inn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=120 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* tail unit: 24/0.5 for a low Vdsat, 77 mV spare at 0.8 V input, ss -40 C, IB x1.6
+XM5a tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* tail unit: 24/0.5 for a low Vdsat, 77 mV spare at 0.8 V input, ss -40 C, IB x1.6
+XM5b tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* tail unit: 24/0.5 for a low Vdsat, 77 mV spare at 0.8 V input, ss -40 C, IB x1.6
+XM5c tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* tail unit: 24/0.5 for a low Vdsat, 77 mV spare at 0.8 V input, ss -40 C, IB x1.6
+XM5d tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* tail unit: 24/0.5 for a low Vdsat, 77 mV spare at 0.8 V input, ss -40 C, IB x1.6
+XM5e tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* tail unit: 24/0.5 for a low Vdsat, 77 mV spare at 0.8 V input, ss -40 C, IB x1.6
+XM5f tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* tail unit: 24/0.5 for a low Vdsat, 77 mV spare at 0.8 V input, ss -40 C, IB x1.6
+XM5g tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* tail unit: 24/0.5 for a low Vdsat, 77 mV spare at 0.8 V input, ss -40 C, IB x1.6
+XM5h tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* tail unit: 24/0.5 for a low Vdsat, 77 mV spare at 0.8 V input, ss -40 C, IB x1.6
+XM5i tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* tail unit: 24/0.5 for a low Vdsat, 77 mV spare at 0.8 V input, ss -40 C, IB x1.6
+XM5j tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* tail unit: 24/0.5 for a low Vdsat, 77 mV spare at 0.8 V input, ss -40 C, IB x1.6
+XM5k tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* tail unit: 24/0.5 for a low Vdsat, 77 mV spare at 0.8 V input, ss -40 C, IB x1.6
+XM5l tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* tail unit: 24/0.5 for a low Vdsat, 77 mV spare at 0.8 V input, ss -40 C, IB x1.6
+XM5m tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* tail unit: 24/0.5 for a low Vdsat, 77 mV spare at 0.8 V input, ss -40 C, IB x1.6
+XM5n tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* tail unit: 24/0.5 for a low Vdsat, 77 mV spare at 0.8 V input, ss -40 C, IB x1.6
+XM5o tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* tail unit: 24/0.5 for a low Vdsat, 77 mV spare at 0.8 V input, ss -40 C, IB x1.6
+XM5p tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
+XM3a fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
+XM3b fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
+XM3c fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
+XM3d fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
+XM3e fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
+XM3f fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
+XM3g fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
+XM3h fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
+XM3i fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
+XM3j fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
+XM4a fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
+XM4b fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
+XM4c fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
+XM4d fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
+XM4e fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
+XM4f fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
+XM4g fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
+XM4h fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
+XM4i fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
+XM4j fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* fold cascode: 40/0.2 at 63 uA, short and wide for a low Vsg and a fast fold node
+XM6 mirror pcasc fold_inp vdd sky130_fd_pr__pfet_01v8 L=0.2 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold cascode: 40/0.2 at 63 uA, short and wide for a low Vsg and a fast fold node
+XM7 out pcasc fold_inn vdd sky130_fd_pr__pfet_01v8 L=0.2 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* mirror: 2.4/0.3 at high Vov keeps its pole far above crossover, short L keeps the loop gain flat over temperature
+XM8 mirror mirror vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=2.4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* mirror: 2.4/0.3 at high Vov keeps its pole far above crossover, short L keeps the loop gain flat over temperature
+XM9 out mirror vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=2.4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+.ends

@@ -1,0 +1,117 @@
+"""Prints a bench's figures as 'name = value' from the raw files that its deck wrote.
+
+Run after the deck, in the bench's run folder ($SIGNOFF_DIR) or the folder given with --dir:
+    python3 -m hosbiq.figures ac|tone|noise|stability|startup
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, raw
+
+TONE_HZ = 4e6
+NOISE_BAND_HZ = (1e3, 200e6)
+REJECTION_HZ = 200e6
+
+
+def response(plot):
+    return plot["v(out)"] / plot["v(drive)"]
+
+
+def ac(folder):
+    plot = raw.find(raw.read(folder / "ac.raw"), "AC Analysis")
+    frequency, transfer = plot.scale.real, response(plot)
+    f0, q = measure.fit_biquad(frequency, transfer)
+    return {
+        "dc_gain_db": measure.check_dc_gain(frequency, transfer),
+        "f0_mhz": f0 / 1e6,
+        "q": q,
+        "peaking_db": measure.peaking_db(frequency, transfer),
+        "rejection_200m_db": measure.rejection_db(frequency, transfer, REJECTION_HZ),
+    }
+
+
+def tone(folder):
+    plot = raw.find(raw.read(folder / "tone.raw"), "Transient Analysis")
+    time = plot.scale.real
+    return {
+        "thd_db": measure.thd_db(time, plot["v(out)"].real, TONE_HZ),
+        "gain_db": measure.tone_gain_db(time, plot["v(out)"].real, plot["v(in)"].real, TONE_HZ),
+        "thd_in_db": measure.thd_db(time, plot["v(in)"].real, TONE_HZ),
+    }
+
+
+def noise(folder):
+    plots = raw.read(folder / "noise.raw")
+    transfer_plot = raw.find(plots, "AC Analysis")
+    gain = measure.check_dc_gain(transfer_plot.scale.real, response(transfer_plot))
+    spectrum = raw.find(plots, "Noise Spectral Density")
+    frequency = spectrum.scale.real
+    density = np.abs(spectrum["onoise_spectrum"])
+    total = measure.integrated_noise(frequency, density, *NOISE_BAND_HZ)
+    return {"dc_gain_db": gain, "out_uvrms": total * 1e6}
+
+
+def stability(folder):
+    figures = {}
+    plots = raw.read(folder / "stability.raw")
+    runs = [plot for plot in plots if plot.name.lower().startswith("ac analysis")]
+    if len(runs) != 4:
+        raise raw.RawError(f"stability.raw holds {len(runs)} AC plots, not 4 (two runs for each follower)")
+    margins, unity = [], []
+    for name, (voltage, current) in zip(("w1", "w2"), (runs[0:2], runs[2:4])):
+        loop = measure.loop_gain_tian(
+            (voltage[f"v({name}_out)"], voltage[f"v({name}_inn)"]),
+            (-current[f"i(vprobe_{name})"], np.ones(len(current.scale))))
+        margin, frequency = measure.phase_margin(voltage.scale.real, loop)
+        margins.append(margin)
+        unity.append(frequency)
+        figures[f"{name}_loop_gain_dc"] = float(np.abs(loop[0]))
+    # one pm_deg line per follower: every printed value is judged
+    return figures | {"pm_deg": margins, "ugf_mhz": [frequency / 1e6 for frequency in unity]}
+
+
+def startup(folder):
+    operating = raw.find(raw.read(folder / "op.raw"), "Operating Point")
+    reference = float(operating["v(xdut.xbias.rb)"][0].real)
+    plot = raw.find(raw.read(folder / "startup.raw"), "Transient Analysis")
+    time = plot.scale.real
+    supply = plot["v(vdd)"].real
+    if supply[-1] <= 0:
+        raise measure.MeasureError("the supply never rose")
+    ramp_end = float(time[np.argmax(supply >= 0.999 * supply[-1])])
+    settle = measure.settle_time(time, plot["v(xdut.xbias.rb)"].real, reference, ramp_end)
+    current = -plot["i(vsupply)"].real
+    tail = time >= time[-1] - 200e-9
+    return {
+        "settle_us": settle * 1e6,
+        "idd_ma": float(np.mean(current[tail])) * 1e3,
+        "rb_reference_mv": reference * 1e3,
+        "rb_final_mv": float(plot["v(xdut.xbias.rb)"].real[-1]) * 1e3,
+    }
+
+
+BENCHES = {"ac": ac, "tone": tone, "noise": noise, "stability": stability, "startup": startup}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
+    arguments = parser.parse_args(argv)
+    try:
+        figures = BENCHES[arguments.bench](arguments.dir)
+    except (raw.RawError, measure.MeasureError) as error:
+        print(f"Error: {arguments.bench}: {error}")
+        return 1
+    for name, value in figures.items():
+        for each in value if isinstance(value, list) else [value]:
+            print(f"{name} = {each:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,135 @@
+"""Saturation margin of every transistor of the filter at one DC input level.
+
+A command bench: it writes its own deck from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs a .op with the input
+held at $SIGNOFF_VIN (default 0.9 V), and prints the smallest Vds - Vdsat of each stage in mV.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+OFF_CURRENT = 100e-9  # below this a device is off (the start-up branch once released) and has no margin to keep
+STAGES = ("xbias", "xota1", "xfol1", "xota2", "xfol2")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def subcircuits(text):
+    """{name: (ports, [(instance, nodes, model)])} of every subcircuit in a SPICE text."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            current = None
+        elif current and keyword.startswith("x"):
+            names = []
+            for word in words[1:]:
+                if "=" in word:
+                    break
+                names.append(word.lower())
+            found[current][1].append((keyword, names[:-1], names[-1]))
+    return found
+
+
+def transistors(text, top="hosbiq", path="xdut"):
+    """(probe name, model) of every kit MOSFET below the top cell, as ngspice names them."""
+    cells = subcircuits(text)
+    if top not in cells:
+        raise NetlistError(f"the netlist has no subcircuit {top}")
+    result = []
+
+    def walk(cell, prefix):
+        for instance, _, model in cells[cell][1]:
+            if model in cells:
+                walk(model, f"{prefix}.{instance}")
+            elif re.match(r"sky130_fd_pr__[np]fet", model):
+                result.append((f"@m.{prefix}.{instance}.m{model}", model))
+    walk(top, path)
+    return result
+
+
+def deck(header, netlist, devices, vin):
+    probes = "\n".join(f"print {name}[vds] {name}[vdsat] {name}[id]" for name, _ in devices)
+    return f"""* hosbiq headroom at a DC input of {vin} V
+.include "{header}"
+.include "{netlist}"
+Vsupply vdd 0 {{vdd}}
+Vref vcm 0 {{vcm}}
+Vdrive in 0 {vin}
+Cload out 0 1p
+xdut vdd 0 vcm in out hosbiq
+.control
+set num_threads=1
+op
+{probes}
+.endc
+.end
+"""
+
+
+def margins(log, devices):
+    """{device: margin in V} of every device that conducts."""
+    values = {}
+    for match in re.finditer(r"^(@\S+)\[(vds|vdsat|id)\]\s*=\s*(\S+)", log, re.M):
+        values[(match[1].lower(), match[2])] = float(match[3])
+    result = {}
+    for name, _ in devices:
+        try:
+            vds, vdsat, current = (values[(name.lower(), key)] for key in ("vds", "vdsat", "id"))
+        except KeyError:
+            raise NetlistError(f"ngspice printed no operating point for {name}") from None
+        if abs(current) >= OFF_CURRENT:
+            result[name] = abs(vds) - abs(vdsat)
+    return result
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        print("Error: headroom needs SIGNOFF_HEADER and SIGNOFF_NETLIST")
+        return 1
+    vin = float(os.environ.get("SIGNOFF_VIN", "0.9"))
+    try:
+        devices = transistors(Path(netlist).read_text())
+        (folder / "headroom.sp").write_text(deck(header, netlist, devices, vin))
+        done = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+        (folder / "headroom.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            print(f"Error: ngspice exited with {done.returncode}, see headroom.log")
+            return 1
+        found = margins(done.stdout, devices)
+    except (OSError, NetlistError, subprocess.TimeoutExpired) as error:
+        print(f"Error: headroom: {error}")
+        return 1
+
+    print(f"vin_v = {vin:g}")
+    for stage in STAGES:
+        inside = {name: value for name, value in found.items() if f".{stage}." in name}
+        if not inside:
+            print(f"Error: no conducting device in {stage}")
+            return 1
+        worst = min(inside, key=inside.get)
+        print(f"margin_{stage[1:]}_mv = {inside[worst] * 1e3:.1f}")
+        print(f"worst device of {stage[1:]}: {worst}")
+    print(f"headroom_mv = {min(found.values()) * 1e3:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
