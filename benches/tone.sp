@@ -1,11 +1,11 @@
 * hosbiq 4 MHz tone from power-up: THD and passband gain
 
-.param vdd=1.8 vcm=0.9
+.param vdd=1.8 vcm=0.9 offset=0
 
 * the supply ramps from zero, then the 200 mVpp tone starts once the bias has settled
 Vsupply vdd 0 PWL(0 0 1u {vdd})
 Vref vcm 0 {vcm}
-Vdrive drive 0 dc {vcm} sin({vcm} 0.1 4meg 2u)
+Vdrive drive 0 dc {vcm + offset} sin({vcm + offset} 0.1 4meg 2u)
 Rsource drive in 100
 Cload out 0 1p
 xdut vdd 0 vcm in out hosbiq

@@ -16,40 +16,40 @@ XM2d y2 n1 rb vss sky130_fd_pr__nfet_01v8_lvt L=5 W=80 nf=8 ad='int((nf+1)/2) * 
 * cascode: holds the K device drains near 0.25 V whatever vdd does
 XMcas d2 vc y2 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * bias resistor: one of ten series units
-XR1 rb r1 vss sky130_fd_pr__res_high_po W=2.85 L=4.92 mult=1 m=1
+XR1 rb r1 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
 * bias resistor: one of ten series units
-XR2 r1 r2 vss sky130_fd_pr__res_high_po W=2.85 L=4.92 mult=1 m=1
+XR2 r1 r2 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
 * bias resistor: one of ten series units
-XR3 r2 r3 vss sky130_fd_pr__res_high_po W=2.85 L=4.92 mult=1 m=1
+XR3 r2 r3 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
 * bias resistor: one of ten series units
-XR4 r3 r4 vss sky130_fd_pr__res_high_po W=2.85 L=4.92 mult=1 m=1
+XR4 r3 r4 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
 * bias resistor: one of ten series units
-XR5 r4 r5 vss sky130_fd_pr__res_high_po W=2.85 L=4.92 mult=1 m=1
+XR5 r4 r5 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
 * bias resistor: one of ten series units
-XR6 r5 r6 vss sky130_fd_pr__res_high_po W=2.85 L=4.92 mult=1 m=1
+XR6 r5 r6 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
 * bias resistor: one of ten series units
-XR7 r6 r7 vss sky130_fd_pr__res_high_po W=2.85 L=4.92 mult=1 m=1
+XR7 r6 r7 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
 * bias resistor: one of ten series units
-XR8 r7 r8 vss sky130_fd_pr__res_high_po W=2.85 L=4.92 mult=1 m=1
+XR8 r7 r8 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
 * bias resistor: one of ten series units
-XR9 r8 r9 vss sky130_fd_pr__res_high_po W=2.85 L=4.92 mult=1 m=1
+XR9 r8 r9 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
 * bias resistor: one of ten series units
-XR10 r9 r10 vss sky130_fd_pr__res_high_po W=2.85 L=4.92 mult=1 m=1
-* half unit: two units in parallel set IB to 25 uA at tt
-XR11a r10 vss vss sky130_fd_pr__res_high_po W=2.85 L=4.92 mult=1 m=1
-* half unit: two units in parallel set IB to 25 uA at tt
-XR11b r10 vss vss sky130_fd_pr__res_high_po W=2.85 L=4.92 mult=1 m=1
+XR10 r9 r10 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+* half unit: two units in parallel set IB to 26.5 uA at tt, which centres f0
+XR11a r10 vss vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+* half unit: two units in parallel set IB to 26.5 uA at tt, which centres f0
+XR11b r10 vss vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
 
 * pfet mirror
 
-* mirror unit: L = 8 and 160 um2 for matching, 12.5 uA
-XM3 x3 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* cascode: short and wide, so the unit keeps 0.1 V above Vdsat
+* mirror unit: W = 40 keeps Vsg low enough for pg headroom, 320 um2 at L = 8 for matching
+XM3 x3 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* cascode: short and wide, so the unit keeps 80 mV above Vdsat
 XM3c d2 pg x3 x3 sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * mirror unit: two units give XM1 twice the K device current
-XM4a x4 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM4a x4 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * mirror unit: two units give XM1 twice the K device current
-XM4b x4 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM4b x4 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * cascode: width for two units
 XM4c n1 pg x4 x4 sky130_fd_pr__pfet_01v8 L=0.5 W=160 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
@@ -62,43 +62,43 @@ XMr pg pg d2 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad='int((nf+1)/2) * W/
 * shift bias: 1/64 of XM1, about 0.35 uA
 XMs pg n1 vss vss sky130_fd_pr__nfet_01v8_lvt L=10 W=2.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * cascode gate feed: about 1 uA
-XM5 vc pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM5 vc pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * cascode gate: long diode puts vc near 0.9 V
 XM6 vc vc vss vss sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * output ota1
 
 * output unit: matched to XM3, two units give 25 uA
-XMota1a xota1 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMota1a xota1 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * output unit: matched to XM3, two units give 25 uA
-XMota1b xota1 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMota1b xota1 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * cascode: keeps IB flat against vdd
 XMota1c ota1 pg xota1 xota1 sky130_fd_pr__pfet_01v8 L=0.5 W=160 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * output ota2
 
 * output unit: matched to XM3, two units give 25 uA
-XMota2a xota2 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMota2a xota2 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * output unit: matched to XM3, two units give 25 uA
-XMota2b xota2 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMota2b xota2 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * cascode: keeps IB flat against vdd
 XMota2c ota2 pg xota2 xota2 sky130_fd_pr__pfet_01v8 L=0.5 W=160 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * output fol1
 
 * output unit: matched to XM3, two units give 25 uA
-XMfol1a xfol1 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMfol1a xfol1 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * output unit: matched to XM3, two units give 25 uA
-XMfol1b xfol1 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMfol1b xfol1 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * cascode: keeps IB flat against vdd
 XMfol1c fol1 pg xfol1 xfol1 sky130_fd_pr__pfet_01v8 L=0.5 W=160 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * output fol2
 
 * output unit: matched to XM3, two units give 25 uA
-XMfol2a xfol2 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMfol2a xfol2 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * output unit: matched to XM3, two units give 25 uA
-XMfol2b xfol2 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMfol2b xfol2 pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * cascode: keeps IB flat against vdd
 XMfol2c fol2 pg xfol2 xfol2 sky130_fd_pr__pfet_01v8 L=0.5 W=160 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 

@@ -82,20 +82,20 @@ def threshold_sigma(device, area):
 
 @dataclasses.dataclass
 class Design:
-    """The choices that the budget weighs."""
+    """The choices that the budget weighs, as built."""
 
     res_width: float = 2.85
-    res_length: float = 4.92
+    res_length: float = 4.6
     mim_side: float = 22.2
-    degeneration_units: int = 3  # Rs, units in series
-    bias_resistor_units: int = 2
-    factor: float = 4.0  # F = 1 + gm Rs / 2
-    multiplier_gm_over_id: float = 15.0  # 1/V
-    multiplier_area: float = 24.0  # um^2, each of the unit device and the K device's units
+    degeneration_units: int = 2  # Rs, units in series
+    bias_resistor_units: float = 10.5
+    factor: float = 2.2  # F = 1 + (gm + gmb) Rs / 2 of the OTA pair
+    multiplier_gm_over_id: float = 15.0  # 1/V, both multiplier devices in weak inversion
+    multiplier_area: float = 400.0  # um^2, the diode and each of the K device's units
     multiplier_ratio: int = 4
-    mirror_gm_over_id: float = 8.0
-    mirror_area: float = 80.0
-    gm_exponent: float = 0.6  # gm moves as the bias current to this power (0.5 strong, 1 weak inversion)
+    mirror_gm_over_id: float = 6.0
+    mirror_area: float = 160.0
+    gm_exponent: float = 0.9  # gm moves as the bias current to this power (0.5 strong, 1 weak inversion)
     supply_pct: float = 0.4
     k_drift_pct: float = 0.6
     tracking_pct: float = 0.5

@@ -24,8 +24,8 @@ XC2a z2 vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 XC2b z2 vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 
 * R1, two resistor units in series, Gm2 R1 = 1
-XR1a z2 r1_mid vss sky130_fd_pr__res_high_po W=2.85 L=4.92 mult=1 m=1
-XR1b r1_mid vcm vss sky130_fd_pr__res_high_po W=2.85 L=4.92 mult=1 m=1
+XR1a z2 r1_mid vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+XR1b r1_mid vcm vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
 
 * estimated wire loads, until the layout is extracted
 Cwire_z1 z1 vss 40f

@@ -6,12 +6,12 @@ TYPICAL = budget.Corner("tt", "tt", 1.8, 27.0)
 
 
 def test_unit_resistor_by_hand():
-    # head 345.8312 / (2.849 + 0.1558); body 325 * 5.167 / 2.849 less 514 ppm/K for 3 K below tnom
-    head, body = budget.resistor(2.85, 4.92, TYPICAL)
+    # head 345.8312 / (2.849 + 0.1558); body 325 * 4.847 / 2.849 less 514 ppm/K for 3 K below tnom
+    head, body = budget.resistor(2.85, 4.6, TYPICAL)
     assert head == pytest.approx(115.09, abs=0.01)
-    assert body == pytest.approx(588.52, abs=0.02)
-    # the same unit in ngspice with the kit's tt models reads 703.6166 Ohm
-    assert head + body == pytest.approx(703.6166, abs=0.01)
+    assert body == pytest.approx(552.08, abs=0.02)
+    # the same unit in ngspice with the kit's tt models reads 667.1685 Ohm
+    assert head + body == pytest.approx(667.1685, abs=0.01)
 
 
 def test_sheet_corners():

@@ -14,8 +14,7 @@ CELLS = ["bias", "ota", "follower", "output_follower"]
 @pytest.mark.parametrize("cell", CELLS)
 def test_committed_schematic_is_current(cell, tmp_path):
     out = tmp_path / f"{cell}.sch"
-    subprocess.run([sys.executable, str(ROOT / "tools" / "schematic.py"), str(ROOT / "cells" / f"{cell}.spice"), str(out)],
-                   cwd=ROOT, check=True)
+    subprocess.run([sys.executable, "tools/schematic.py", f"cells/{cell}.spice", str(out)], cwd=ROOT, check=True)
     assert out.read_text() == (ROOT / "xschem" / f"{cell}.sch").read_text()
 
 

@@ -2,7 +2,7 @@ OTA block testbench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/ota.spice
 
-.param supply=1.8 bias=25u
+.param supply=1.8 bias=26.5u
 .temp 27
 
 Vdd vdd 0 {supply}
@@ -17,9 +17,8 @@ Xdut vdd 0 inp inn z ib ota
 
 * replica of the degeneration string, for Gm Rs at the bench temperature
 Vrs rtop 0 0.1
-Xrs1 rtop rmid1 0 sky130_fd_pr__res_high_po W=2.85 L=4.92 mult=1 m=1
-Xrs2 rmid1 rmid2 0 sky130_fd_pr__res_high_po W=2.85 L=4.92 mult=1 m=1
-Xrs3 rmid2 0 0 sky130_fd_pr__res_high_po W=2.85 L=4.92 mult=1 m=1
+Xrs1 rtop rmid 0 sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+Xrs2 rmid 0 0 sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
 
 .control
 set num_threads=1
