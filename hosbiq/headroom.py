@@ -9,24 +9,16 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .spice import NetlistError, logical_lines
+
 OFF_CURRENT = 100e-9  # below this a device is off (the start-up branch once released) and has no margin to keep
 STAGES = ("xbias", "xota1", "xfol1", "xota2", "xfol2")
 
 
-class NetlistError(Exception):
-    pass
-
-
 def subcircuits(text):
     """{name: (ports, [(instance, nodes, model)])} of every subcircuit in a SPICE text."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     found, current = {}, None
-    for line in lines:
+    for line in logical_lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

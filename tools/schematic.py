@@ -9,6 +9,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from hosbiq.spice import NetlistError, logical_lines  # noqa: E402
+
 SYMBOLS = {
     "sky130_fd_pr__nfet_01v8": ("sky130_fd_pr/nfet_01v8.sym", "nfet_01v8", ("D", "G", "S", "B")),
     "sky130_fd_pr__nfet_01v8_lvt": ("sky130_fd_pr/nfet_01v8_lvt.sym", "nfet_01v8_lvt", ("D", "G", "S", "B")),
@@ -30,21 +33,10 @@ COLUMNS = 4
 PITCH_X, PITCH_Y = 640, 160
 
 
-class NetlistError(Exception):
-    pass
-
-
 def read_cell(text):
     """(name, ports, devices) of the one subcircuit in text; each device has its reason."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
     name, ports, devices, reason = None, [], [], None
-    for line in lines:
+    for line in logical_lines(text):
         words = line.split()
         if not words:
             continue
