@@ -2,7 +2,6 @@
 """Writes doc/results.md, the figure of every row at every corner, from a signoff run's values.csv."""
 import argparse
 import csv
-import re
 import statistics
 from collections import defaultdict
 from pathlib import Path
@@ -23,7 +22,7 @@ def main():
         for row in csv.DictReader(handle):
             corner = row["where"].split()[0]
             if row["value"]:
-                table[row["row"]][corner].append((row["where"], float(row["value"])))
+                table[row["row"]][corner].append(float(row["value"]))
             units[row["row"]] = row["unit"]
 
     lines = [
@@ -39,7 +38,7 @@ def main():
     for name, by_corner in table.items():
         cells = []
         for corner in CORNERS:
-            values = [value for _, value in by_corner.get(corner, [])]
+            values = by_corner.get(corner, [])
             if not values:
                 cells.append("")
             elif len(values) == 1:

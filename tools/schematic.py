@@ -89,12 +89,7 @@ def write_schematic(name, ports, devices, source):
         family = "fet" if group in ("nfet", "pfet") else group
         attributes = [f"name={device['name']}"]
         attributes += [f"{key}={device['parameters'][key]}" for key in KEPT[family] if key in device["parameters"]]
-        if family == "fet":
-            attributes += ["mult=1", f"model={model}", "spiceprefix=X"]
-        elif family == "res":
-            attributes += ["mult=1", f"model={model}", "spiceprefix=X"]
-        else:
-            attributes += ["MF=1", f"model={model}", "spiceprefix=X"]
+        attributes += ["MF=1" if family == "cap" else "mult=1", f"model={model}", "spiceprefix=X"]
         out.append(f"C {{{symbol}}} {x} {y} 0 0 {{{' '.join(attributes)}}}")
         for pin, net in zip(order, device["pins"]):
             dx, dy = offsets[pin]
