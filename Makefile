@@ -1,13 +1,13 @@
 # Hosbiq build: leaf schematics, the joined netlist, the typical run and the tests
 
-CELLS := bias ota follower output_follower
+CELLS := bias ota ota2 follower output_follower
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup schematics netlist typical budget plots test pytest signoff clean
+.PHONY: all setup schematics netlist typical budget plots crossings test pytest signoff clean
 
 all: netlist
 
@@ -43,6 +43,10 @@ typical: setup netlist
 
 budget: setup
 	$(PYTHON) -m hosbiq.budget
+
+# the shortest benches at every crossing of the specification's ranges, outside CI
+crossings: setup netlist
+	$(PYTHON) tools/crossings.py
 
 # plots for the README, from the raw files of the last whole signoff run
 plots: setup

@@ -11,7 +11,7 @@ Vz1 z1 0 {vcm}
 xw1 vdd 0 z1 w1_inn w1_out ib_fol1 follower
 Vprobe_w1 w1_inn w1_out dc 0 ac 0
 Iprobe_w1 0 w1_out dc 0 ac 0
-xload_w1 vdd 0 w1_out vcm z2 ib_ota2 ota
+xload_w1 vdd 0 w1_out vcm z2 ib_ota2 ota2
 Vz2 z2 0 {vcm}
 Cwire_w1 w1_out 0 30f
 

@@ -16,29 +16,29 @@ XM2d y2 n1 rb vss sky130_fd_pr__nfet_01v8_lvt L=5 W=80 nf=8 ad='int((nf+1)/2) * 
 * cascode: holds the K device drains near 0.25 V whatever vdd does
 XMcas d2 vc y2 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * bias resistor: one of ten series units
-XR1 rb r1 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+XR1 rb r1 vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 * bias resistor: one of ten series units
-XR2 r1 r2 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+XR2 r1 r2 vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 * bias resistor: one of ten series units
-XR3 r2 r3 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+XR3 r2 r3 vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 * bias resistor: one of ten series units
-XR4 r3 r4 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+XR4 r3 r4 vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 * bias resistor: one of ten series units
-XR5 r4 r5 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+XR5 r4 r5 vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 * bias resistor: one of ten series units
-XR6 r5 r6 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+XR6 r5 r6 vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 * bias resistor: one of ten series units
-XR7 r6 r7 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+XR7 r6 r7 vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 * bias resistor: one of ten series units
-XR8 r7 r8 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+XR8 r7 r8 vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 * bias resistor: one of ten series units
-XR9 r8 r9 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+XR9 r8 r9 vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 * bias resistor: one of ten series units
-XR10 r9 r10 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+XR10 r9 r10 vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 * half unit: two units in parallel set IB to 26.5 uA at tt, which centres f0
-XR11a r10 vss vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+XR11a r10 vss vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 * half unit: two units in parallel set IB to 26.5 uA at tt, which centres f0
-XR11b r10 vss vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+XR11b r10 vss vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 
 * pfet mirror
 

@@ -26,9 +26,9 @@ XM1 foldp inp tailp vss sky130_fd_pr__nfet_01v8_lvt L=0.7 W=48 nf=4 ad='int((nf+
 XM2 foldn inn tailn vss sky130_fd_pr__nfet_01v8_lvt L=0.7 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * degeneration: two units, 1.33 kOhm, F about 2 for low tail noise
-XRS1 tailp rs1 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+XRS1 tailp rs1 vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 * degeneration: two units, 1.33 kOhm, F about 2 for low tail noise
-XRS2 rs1 tailn vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+XRS2 rs1 tailn vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 
 * pbias leg sink: one unit
 XMNP pbias ib vss vss sky130_fd_pr__nfet_01v8 L=3 W=240 nf=48 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -79,11 +79,11 @@ XMM1 mirror mirror degp vss sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=2 ad='int((nf+
 * mirror output: matches the diode
 XMM2 z mirror degn vss sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * mirror degeneration: two units per side lower its noise and raise rout
-XRMpa degp degp1 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+XRMpa degp degp1 vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 * mirror degeneration: two units per side lower its noise and raise rout
-XRMpb degp1 vss vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+XRMpb degp1 vss vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 * mirror degeneration: two units per side lower its noise and raise rout
-XRMna degn degn1 vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+XRMna degn degn1 vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 * mirror degeneration: two units per side lower its noise and raise rout
-XRMnb degn1 vss vss sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+XRMnb degn1 vss vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 .ends ota

@@ -1,7 +1,7 @@
 """Prints a bench's figures as 'name = value' from the raw files that its deck wrote.
 
 Run after the deck, in the bench's run folder ($SIGNOFF_DIR) or the folder given with --dir:
-    python3 -m hosbiq.figures ac|tone|noise|stability|startup
+    python3 -m hosbiq.figures ac|tone|fold_current|noise|stability|startup
 """
 import argparse
 import os
@@ -41,6 +41,24 @@ def tone(folder):
         "thd_db": measure.thd_db(time, plot["v(out)"].real, TONE_HZ),
         "gain_db": measure.tone_gain_db(time, plot["v(out)"].real, plot["v(in)"].real, TONE_HZ),
         "thd_in_db": measure.thd_db(time, plot["v(in)"].real, TONE_HZ),
+    }
+
+
+def fold_current(folder):
+    plot = raw.find(raw.read(folder / "fold_current.raw"), "Transient Analysis")
+    time = plot.scale.real
+    window = time >= time[-1] - 2e-6
+    branch = {side: np.abs(plot[f"i(@m.xdut.xota2.xm{side}.msky130_fd_pr__{kind}[id])"].real[window])
+              for side, kind in (("f1", "pfet_01v8"), ("f2", "pfet_01v8"), ("m2", "nfet_01v8"))}
+    output = branch["f2"] - branch["m2"]
+    signal = float(np.max(np.abs(output - output.mean())))
+    least = float(min(branch["f1"].min(), branch["f2"].min()))
+    return {
+        "fold_least_ua": least * 1e6,
+        "fold_mean_ua": float(branch["f1"].mean()) * 1e6,
+        "signal_peak_ua": signal * 1e6,
+        "fold_ratio": least / signal,
+        "thd_db": measure.thd_db(time, plot["v(out)"].real, TONE_HZ),
     }
 
 
@@ -94,7 +112,7 @@ def startup(folder):
     }
 
 
-BENCHES = {"ac": ac, "tone": tone, "noise": noise, "stability": stability, "startup": startup}
+BENCHES = {"ac": ac, "tone": tone, "fold_current": fold_current, "noise": noise, "stability": stability, "startup": startup}
 
 
 def main(argv=None):

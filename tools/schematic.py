@@ -17,6 +17,7 @@ SYMBOLS = {
     "sky130_fd_pr__nfet_01v8_lvt": ("sky130_fd_pr/nfet_01v8_lvt.sym", "nfet_01v8_lvt", ("D", "G", "S", "B")),
     "sky130_fd_pr__pfet_01v8": ("sky130_fd_pr/pfet_01v8.sym", "pfet_01v8", ("D", "G", "S", "B")),
     "sky130_fd_pr__res_high_po": ("sky130_fd_pr/res_high_po.sym", "res_high_po", ("M", "P", "B")),
+    "sky130_fd_pr__res_high_po_2p85": ("sky130_fd_pr/res_high_po_2p85.sym", "res_high_po_2p85", ("M", "P", "B")),
     "sky130_fd_pr__cap_mim_m3_1": ("sky130_fd_pr/cap_mim_m3_1.sym", "cap_mim_m3_1", ("c0", "c1")),
 }
 

@@ -17,8 +17,8 @@ Xdut vdd 0 inp inn z ib ota
 
 * replica of the degeneration string, for Gm Rs at the bench temperature
 Vrs rtop 0 0.1
-Xrs1 rtop rmid 0 sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
-Xrs2 rmid 0 0 sky130_fd_pr__res_high_po W=2.85 L=4.6 mult=1 m=1
+Xrs1 rtop rmid 0 sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
+Xrs2 rmid 0 0 sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 
 .control
 set num_threads=1
