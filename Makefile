@@ -1,15 +1,17 @@
 # Hosbiq build: leaf schematics, the joined netlist, the typical run and the tests
 
 CELLS := bias ota ota2 follower output_follower
+BLOCKS := bias ota ota2 follower output_follower passives
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup schematics netlist typical budget plots crossings test pytest signoff clean
+.PHONY: all setup schematics netlist layout typical budget plots crossings test pytest signoff clean
 
-all: netlist
+all: netlist layout
 
 setup: $(VENV)/.done
 
@@ -36,8 +38,22 @@ build/netlist/hosbiq.spice: spice/hosbiq.spice $(CELLS:%=build/xschem/%.spice)
 	@mkdir -p build/netlist
 	{ echo "* hosbiq with its leaf cells, joined by make"; cat $^; } > $@
 
+# layout: one Magic script per block, then the top that places and joins them
+layout: build/layout/hosbiq.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
+
+build/layout/hosbiq.gds: layout/hosbiq.tcl $(BLOCKS:%=build/layout/%.gds)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/hosbiq.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/hosbiq.log)"; exit 1; }
+
 # the filter at typical: every bench once, figures printed
-typical: setup netlist
+typical: setup netlist layout
 	for bench in ac tone noise stability startup ota_supply; do \
 	  signoff sim signoff/hosbiq.toml $$bench --corner tt || exit 1; done
 
@@ -56,7 +72,7 @@ plots: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlist
+signoff: setup netlist layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; done

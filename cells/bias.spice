@@ -55,8 +55,8 @@ XM4c n1 pg x4 x4 sky130_fd_pr__pfet_01v8 L=0.5 W=160 nf=16 ad='int((nf+1)/2) * W
 
 * level shift
 
-* shift: lifts d2 about 0.65 V above pg for the nfet cascode
-XMf d2 d2 pg vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* shift: lifts d2 about 0.6 V above pg for the nfet cascode, W=8 so the cascodes above keep room when fast and hot
+XMf d2 d2 pg vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * return: lets the K device pull pg down when d2 falls below it, off in normal operation
 XMr pg pg d2 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * shift bias: 1/64 of XM1, about 0.35 uA

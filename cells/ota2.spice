@@ -94,10 +94,10 @@ XMF1 mirror pcasc foldp foldp sky130_fd_pr__pfet_01v8 L=0.25 W=120 nf=24 ad='int
 * fold: 135 uA at tt, W=120 at OTA1's density, body on source
 XMF2 z pcasc foldn foldn sky130_fd_pr__pfet_01v8 L=0.25 W=120 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
-* mirror diode: W=30 keeps its pole high at 135 uA
-XMM1 mirror mirror degp vss sky130_fd_pr__nfet_01v8 L=0.5 W=30 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* mirror diode: W=45 keeps the fold 50 mV out of triode when hot with the input at 0.8 V
+XMM1 mirror mirror degp vss sky130_fd_pr__nfet_01v8 L=0.5 W=45 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * mirror output: matches the diode
-XMM2 z mirror degn vss sky130_fd_pr__nfet_01v8 L=0.5 W=30 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMM2 z mirror degn vss sky130_fd_pr__nfet_01v8 L=0.5 W=45 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * mirror degeneration: two units a side keep the mirror's noise below the sources'
 XRMpa degp degp1 vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 * mirror degeneration: two units a side keep the mirror's noise below the sources'

@@ -6,7 +6,7 @@ XM10 ib ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W
 * pbias leg: one unit
 XM11 pbias ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * pbias reference: one source unit, so each source copies 25 uA
-XM12 pref pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XM12 pref pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * pbias cascode: half a fold cascode at half its current, so the reference sees the sources' own Vsd
 XM15 pbias pcasc pref vdd sky130_fd_pr__pfet_01v8 L=0.2 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * pcasc leg: one unit
@@ -51,46 +51,46 @@ XM5o tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) *
 * tail unit: 24/0.5 for a low Vdsat, 77 mV spare at 0.8 V input, ss -40 C, IB x1.6
 XM5p tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
-* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
-XM3a fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
-XM3b fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
-XM3c fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
-XM3d fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
-XM3e fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
-XM3f fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
-XM3g fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
-XM3h fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
-XM3i fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
-XM3j fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
-XM4a fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
-XM4b fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
-XM4c fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
-XM4d fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
-XM4e fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
-XM4f fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
-XM4g fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
-XM4h fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
-XM4i fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* fold source unit: 12/0.5, Vdsat 0.17 V leaves room for the cascode at 1.62 V
-XM4j fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 16/0.5, Vdsat 0.14 V leaves room for the cascode at 1.62 V, cold and with slow pfets
+XM3a fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 16/0.5, Vdsat 0.14 V leaves room for the cascode at 1.62 V, cold and with slow pfets
+XM3b fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 16/0.5, Vdsat 0.14 V leaves room for the cascode at 1.62 V, cold and with slow pfets
+XM3c fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 16/0.5, Vdsat 0.14 V leaves room for the cascode at 1.62 V, cold and with slow pfets
+XM3d fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 16/0.5, Vdsat 0.14 V leaves room for the cascode at 1.62 V, cold and with slow pfets
+XM3e fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 16/0.5, Vdsat 0.14 V leaves room for the cascode at 1.62 V, cold and with slow pfets
+XM3f fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 16/0.5, Vdsat 0.14 V leaves room for the cascode at 1.62 V, cold and with slow pfets
+XM3g fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 16/0.5, Vdsat 0.14 V leaves room for the cascode at 1.62 V, cold and with slow pfets
+XM3h fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 16/0.5, Vdsat 0.14 V leaves room for the cascode at 1.62 V, cold and with slow pfets
+XM3i fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 16/0.5, Vdsat 0.14 V leaves room for the cascode at 1.62 V, cold and with slow pfets
+XM3j fold_inp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 16/0.5, Vdsat 0.14 V leaves room for the cascode at 1.62 V, cold and with slow pfets
+XM4a fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 16/0.5, Vdsat 0.14 V leaves room for the cascode at 1.62 V, cold and with slow pfets
+XM4b fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 16/0.5, Vdsat 0.14 V leaves room for the cascode at 1.62 V, cold and with slow pfets
+XM4c fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 16/0.5, Vdsat 0.14 V leaves room for the cascode at 1.62 V, cold and with slow pfets
+XM4d fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 16/0.5, Vdsat 0.14 V leaves room for the cascode at 1.62 V, cold and with slow pfets
+XM4e fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 16/0.5, Vdsat 0.14 V leaves room for the cascode at 1.62 V, cold and with slow pfets
+XM4f fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 16/0.5, Vdsat 0.14 V leaves room for the cascode at 1.62 V, cold and with slow pfets
+XM4g fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 16/0.5, Vdsat 0.14 V leaves room for the cascode at 1.62 V, cold and with slow pfets
+XM4h fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 16/0.5, Vdsat 0.14 V leaves room for the cascode at 1.62 V, cold and with slow pfets
+XM4i fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* fold source unit: 16/0.5, Vdsat 0.14 V leaves room for the cascode at 1.62 V, cold and with slow pfets
+XM4j fold_inn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * fold cascode: 40/0.2 at 63 uA, short and wide for a low Vsg and a fast fold node
 XM6 mirror pcasc fold_inp vdd sky130_fd_pr__pfet_01v8 L=0.2 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

@@ -1,7 +1,8 @@
 """Error budget of f0 and Q over the locked corners.
 
 The passive part comes from the kit's own equations for the chosen units (res_high_po and cap_mim_m3_1 in the
-SKY130 device models, continuous section). The bias mismatch comes from the kit's matching constants. The other
+SKY130 device models, continuous section). The drawn unit is the fixed-width sky130_fd_pr__res_high_po_2p85, which
+the kit's combined models define as the scalable res_high_po at W = 2.85 um, so the same equations hold. The bias mismatch comes from the kit's matching constants. The other
 lines are allowances that block benches must hold. Lines add linearly against the window of 28 to 52 MHz.
 """
 import dataclasses
@@ -86,10 +87,11 @@ class Design:
 
     res_width: float = 2.85
     res_length: float = 4.6
-    mim_side: float = 22.2
+    mim_side: float = 15.1
     degeneration_units: int = 2  # Rs, units in series
     bias_resistor_units: float = 10.5
-    factor: float = 2.2  # F = 1 + (gm + gmb) Rs / 2 of the OTA pair
+    # F = 1 + (gm + gmb) Rs / 2 of each OTA pair, from Gm = (2 / Rs) (F - 1) / F with the ota_supply bench's Gm at tt
+    factors: tuple = (1.89, 2.12)
     multiplier_gm_over_id: float = 15.0  # 1/V, both multiplier devices in weak inversion
     multiplier_area: float = 400.0  # um^2, the diode and each of the K device's units
     multiplier_ratio: int = 4
@@ -119,11 +121,12 @@ def bias_sigma_pct(design):
     multiplier = offset * 2 * design.multiplier_gm_over_id
     mirror = math.sqrt(2) * threshold_sigma("pfet_01v8", design.mirror_area) * design.mirror_gm_over_id
     resistor_common = resistor_sigma(design.res_width, design.res_length, design.bias_resistor_units)
-    common = math.sqrt(multiplier ** 2 + mirror ** 2 + resistor_common ** 2) * design.gm_exponent / design.factor
-    # each OTA's own output mirror and degeneration: f0 goes as sqrt(Gm1 Gm2), so each counts half
-    own_mirror = mirror * design.gm_exponent / design.factor
-    own_resistor = resistor_sigma(design.res_width, design.res_length, design.degeneration_units) * (1 - 1 / design.factor)
-    own = math.hypot(own_mirror, own_resistor) / math.sqrt(2)
+    # f0 goes as sqrt(Gm1 Gm2): a shared error reaches it through the mean of 1/F, each OTA's own error at half weight
+    inverse = [1 / factor for factor in design.factors]
+    common = math.sqrt(multiplier ** 2 + mirror ** 2 + resistor_common ** 2) * design.gm_exponent * sum(inverse) / 2
+    degeneration = resistor_sigma(design.res_width, design.res_length, design.degeneration_units)
+    own = math.sqrt(sum((mirror * design.gm_exponent * each) ** 2 + (degeneration * (1 - each)) ** 2
+                        for each in inverse)) / 2
     capacitor_sigma = MATCH_MIM / math.sqrt((design.mim_side + MIM_DW["typ"]) ** 2) / 2
     return 100 * math.sqrt(common ** 2 + own ** 2 + capacitor_sigma ** 2)
 

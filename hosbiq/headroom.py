@@ -14,6 +14,11 @@ from .spice import NetlistError, logical_lines
 OFF_CURRENT = 100e-9  # below this a device is off (the start-up branch once released) and has no margin to keep
 STAGES = ("xbias", "xota1", "xfol1", "xota2", "xfol2")
 
+# The start-up detector works as a switch chain, in triode by design. Its devices are known by these nets of the
+# bias, which keep their names in an extracted netlist too (x/n becomes x_n there).
+START_UP_NETS = {"sense", "dl", "dk", "ds"}
+START_UP_FLAT = {f"xbias_{net}" for net in START_UP_NETS}
+
 
 def subcircuits(text):
     """{name: (ports, [(instance, nodes, model)])} of every subcircuit in a SPICE text."""
@@ -46,11 +51,13 @@ def transistors(text, top="hosbiq", path="xdut"):
     result = []
 
     def walk(cell, prefix):
-        for instance, _, model in cells[cell][1]:
+        for instance, nodes, model in cells[cell][1]:
             if model in cells:
                 walk(model, f"{prefix}.{instance}")
             elif re.match(r"sky130_fd_pr__[np]fet", model):
-                result.append((f"@m.{prefix}.{instance}.m{model}", model))
+                local = START_UP_NETS if cell == "bias" else START_UP_FLAT
+                if not local & set(nodes):
+                    result.append((f"@m.{prefix}.{instance}.m{model}", model))
     walk(top, path)
     return result
 
@@ -110,16 +117,25 @@ def main():
         print(f"Error: headroom: {error}")
         return 1
 
+    if not found:
+        print("Error: no conducting device in the filter")
+        return 1
     print(f"vin_v = {vin:g}")
-    for stage in STAGES:
-        inside = {name: value for name, value in found.items() if f".{stage}." in name}
-        if not inside:
-            print(f"Error: no conducting device in {stage}")
-            return 1
-        worst = min(inside, key=inside.get)
-        print(f"margin_{stage[1:]}_mv = {inside[worst] * 1e3:.1f}")
-        print(f"worst device of {stage[1:]}: {worst}")
-    print(f"headroom_mv = {min(found.values()) * 1e3:.1f}")
+    # an extracted netlist is flat, so its devices carry no stage in their names
+    if any(f".{stage}." in name for name in found for stage in STAGES):
+        for stage in STAGES:
+            inside = {name: value for name, value in found.items() if f".{stage}." in name}
+            if not inside:
+                print(f"Error: no conducting device in {stage}")
+                return 1
+            worst = min(inside, key=inside.get)
+            print(f"margin_{stage[1:]}_mv = {inside[worst] * 1e3:.1f}")
+            print(f"worst device of {stage[1:]}: {worst}")
+    else:
+        print(f"flat netlist: {len(found)} conducting devices, stages not separated")
+    worst = min(found, key=found.get)
+    print(f"worst device: {worst}")
+    print(f"headroom_mv = {found[worst] * 1e3:.1f}")
     return 0
 
 

@@ -1,3 +1,8 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from hosbiq import budget
@@ -58,3 +63,25 @@ def test_centre_puts_extremes_symmetric_in_the_window():
     high = max(result.corner_f0_mhz.values())
     low = min(result.corner_f0_mhz.values())
     assert 52 / high == pytest.approx(low / 28, rel=1e-9)
+
+
+def test_fixed_width_unit_in_ngspice(tmp_path):
+    # the drawn unit, sky130_fd_pr__res_high_po_2p85 at L = 4.6 um, against the budget's equations at tt
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    includes = [
+        "continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice", "continuous/parameters_cap_nom.spice",
+        "continuous/models_global.spice", "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+        "corners/tt.spice",
+        "rescap/res_typical__cap_typical.spice",
+    ]
+    deck = tmp_path / "unit.sp"
+    deck.write_text("\n".join(
+        ["* fixed-width resistor unit", ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 mismatch_factor=1 corner_factor=1 process_mc_factor=1"]
+        + [f".include {models / name}" for name in includes]
+        + [".temp 27", "Vtest a 0 0.1", "Xunit a 0 0 sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1",
+           ".control", "op", "print 0.1 / (-i(vtest))", ".endc", ".end"]))
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    found = re.search(r"0\.1 / \(-i\(vtest\)\) = (\S+)", done.stdout)
+    assert found, done.stdout + done.stderr
+    head, body = budget.resistor(2.85, 4.6, TYPICAL)
+    assert float(found[1]) == pytest.approx(head + body, rel=1e-4)
