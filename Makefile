@@ -47,6 +47,9 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
+# ota2's script sets its sizes and then runs ota's
+build/layout/ota2.gds: layout/ota.tcl
+
 build/layout/hosbiq.gds: layout/hosbiq.tcl $(BLOCKS:%=build/layout/%.gds)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/hosbiq.log 2>&1 < /dev/null

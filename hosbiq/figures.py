@@ -92,23 +92,35 @@ def stability(folder):
     return figures | {"pm_deg": margins, "ugf_mhz": [frequency / 1e6 for frequency in unity]}
 
 
+def inner(plot, path):
+    """An inner net of the filter by its schematic path, or by its flat name in an extracted netlist (x1.n as x1_n)."""
+    if path in plot:
+        return plot[path]
+    top, _, rest = path[2:-1].partition(".")
+    flat = f"v({top}.{rest.replace('.', '_')})"
+    if flat in plot:
+        return plot[flat]
+    return plot[path]
+
+
 def startup(folder):
     operating = raw.find(raw.read(folder / "op.raw"), "Operating Point")
-    reference = float(operating["v(xdut.xbias.rb)"][0].real)
+    reference = float(inner(operating, "v(xdut.xbias.rb)")[0].real)
     plot = raw.find(raw.read(folder / "startup.raw"), "Transient Analysis")
     time = plot.scale.real
     supply = plot["v(vdd)"].real
     if supply[-1] <= 0:
         raise measure.MeasureError("the supply never rose")
     ramp_end = float(time[np.argmax(supply >= 0.999 * supply[-1])])
-    settle = measure.settle_time(time, plot["v(xdut.xbias.rb)"].real, reference, ramp_end)
+    bias = inner(plot, "v(xdut.xbias.rb)").real
+    settle = measure.settle_time(time, bias, reference, ramp_end)
     current = -plot["i(vsupply)"].real
     tail = time >= time[-1] - 200e-9
     return {
         "settle_us": settle * 1e6,
         "idd_ma": float(np.mean(current[tail])) * 1e3,
         "rb_reference_mv": reference * 1e3,
-        "rb_final_mv": float(plot["v(xdut.xbias.rb)"].real[-1]) * 1e3,
+        "rb_final_mv": float(bias[-1]) * 1e3,
     }
 
 

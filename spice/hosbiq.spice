@@ -13,34 +13,21 @@ xfol1 vdd vss z1 w1 w1 ib_fol1 follower
 xota2 vdd vss w1 vcm z2 ib_ota2 ota2
 xfol2 vdd vss z2 out out ib_fol2 output_follower
 
-* C1, eleven 0.5 pF units, bottom plates on vss; C1 = 2.75 C2 takes out the lift of Q by the loop's excess
-* phase, and the unit side centres f0 in the corner spread
-XC1a z1 vss sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
-XC1b z1 vss sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
-XC1c z1 vss sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
-XC1d z1 vss sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
-XC1e z1 vss sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
-XC1f z1 vss sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
-XC1g z1 vss sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
-XC1h z1 vss sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
-XC1i z1 vss sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
-XC1j z1 vss sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
-XC1k z1 vss sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
+* C1, six 0.85 pF units, bottom plates on vss; C1 = 3 C2 takes out the lift of Q by the loop's excess phase,
+* and the unit side centres f0 in the corner spread of the drawn filter
+XC1a z1 vss sky130_fd_pr__cap_mim_m3_1 W=20.45 L=20.45 MF=1 m=1
+XC1b z1 vss sky130_fd_pr__cap_mim_m3_1 W=20.45 L=20.45 MF=1 m=1
+XC1c z1 vss sky130_fd_pr__cap_mim_m3_1 W=20.45 L=20.45 MF=1 m=1
+XC1d z1 vss sky130_fd_pr__cap_mim_m3_1 W=20.45 L=20.45 MF=1 m=1
+XC1e z1 vss sky130_fd_pr__cap_mim_m3_1 W=20.45 L=20.45 MF=1 m=1
+XC1f z1 vss sky130_fd_pr__cap_mim_m3_1 W=20.45 L=20.45 MF=1 m=1
 
-* C2, four units
-XC2a z2 vss sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
-XC2b z2 vss sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
-XC2c z2 vss sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
-XC2d z2 vss sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
+* C2, two units
+XC2a z2 vss sky130_fd_pr__cap_mim_m3_1 W=20.45 L=20.45 MF=1 m=1
+XC2b z2 vss sky130_fd_pr__cap_mim_m3_1 W=20.45 L=20.45 MF=1 m=1
 
 * R1, two resistor units in series, Gm2 R1 about 1.1
 XR1a z2 r1_mid vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 XR1b r1_mid vcm vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
-
-* estimated wire loads, until the layout is extracted
-Cwire_z1 z1 vss 40f
-Cwire_z2 z2 vss 40f
-Cwire_w1 w1 vss 30f
-Cwire_out out vss 50f
 
 .ends hosbiq
