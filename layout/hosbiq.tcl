@@ -196,6 +196,10 @@ foreach net {in out vcm} {
     label $net FreeSans 1 0 0 0 c m4
     port make
 }
+# the bias resistor's top, which the start-up bench reads, by its flat name (it lies on the bias cell's m2)
+rect m2 99.8 3.15 100.2 3.45
+label xbias_rb FreeSans 1 0 0 0 c m2
+
 foreach net {vss vdd} {
     set x [spine_x ${net}_left]
     rect m5 [expr {$x - 1.5}] 10.0 [expr {$x + 1.5}] 13.0

@@ -1,16 +1,53 @@
 #!/usr/bin/env bash
-# Writes tests/faults/startup_never_conducts.patch from the current cells/bias.spice.
+# Writes the planted faults in tests/faults/ from the current sources.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
-mkdir -p "$work/a/cells" "$work/b/cells"
-cp cells/bias.spice "$work/a/cells/bias.spice"
-sed 's/^\(XMstart [^ ]*\) sense /\1 vss /' cells/bias.spice > "$work/b/cells/bias.spice"
-cmp -s "$work/a/cells/bias.spice" "$work/b/cells/bias.spice" && { echo "make_fault: no XMstart gate on net sense"; exit 1; }
-{
-  echo "Deliberate test bug: the start-up device's gate is tied to vss, so it never conducts and the bias"
-  echo "multiplier stays in its zero-current state. bias_settle must catch it. Written by tools/make_fault.sh."
-  echo
-  (cd "$work" && diff -u --label a/cells/bias.spice --label b/cells/bias.spice a/cells/bias.spice b/cells/bias.spice || true)
-} > tests/faults/startup_never_conducts.patch
+
+# fault: copies the files into a/ and b/, lets the edit change b/, and writes the patch with its header
+fault() {
+    local name=$1 header=$2 edit=$3
+    shift 3
+    rm -rf "$work/a" "$work/b"
+    for file in "$@"; do
+        mkdir -p "$work/a/$(dirname "$file")" "$work/b/$(dirname "$file")"
+        cp "$file" "$work/a/$file"
+        cp "$file" "$work/b/$file"
+    done
+    (cd "$work/b" && eval "$edit")
+    {
+        printf '%s\n\n' "$header"
+        for file in "$@"; do
+            if cmp -s "$work/a/$file" "$work/b/$file"; then
+                echo "make_fault: $name leaves $file unchanged" >&2
+                exit 1
+            fi
+            (cd "$work" && diff -u --label "a/$file" --label "b/$file" "a/$file" "b/$file" || true)
+        done
+    } > "tests/faults/$name.patch"
+}
+
+fault startup_never_conducts \
+"Deliberate test bug: the start-up device's gate is tied to vss, in the schematic and in the drawing, so it
+never conducts and the bias multiplier stays in its zero-current state. bias_settle must catch it.
+Written by tools/make_fault.sh." \
+"sed -i 's/^\(XMstart [^ ]*\) sense /\1 vss /' cells/bias.spice &&
+ sed -i '/^fet start /,/^ringtap/ s/^tobus sense \\\$x 4.62\$/vwire m2 \$x 4.17 0/' layout/bias.tcl" \
+    cells/bias.spice layout/bias.tcl
+
+# the longer units grow the array cell downwards, so its port pads sit 4.6 um higher above its corner
+fault r1_double_squares \
+"Deliberate test bug: R1's two units are drawn at twice their length, so R1 has twice its squares and Q
+doubles. The top follows the array's ports to their new places. LVS or the peaking row on the extracted
+filter must catch it. Written by tools/make_fault.sh." \
+"sed -i 's/^set res_length 4.6\$/set res_length 9.2/' layout/passives.tcl &&
+ python3 - layout/hosbiq.tcl <<'EDIT'
+import re, sys
+path = sys.argv[1]
+text = open(path).read()
+line = re.search(r'^    xpassives \\{.*\\}\$', text, re.M).group(0)
+moved = re.sub(r'\\{([\\d.]+) ([\\d.]+)\\}', lambda m: '{%s %.3f}' % (m.group(1), float(m.group(2)) + 4.6), line)
+open(path, 'w').write(text.replace(line, moved))
+EDIT" \
+    layout/passives.tcl layout/hosbiq.tcl
