@@ -67,10 +67,11 @@ budget: setup
 crossings: setup netlist
 	$(PYTHON) tools/crossings.py
 
-# plots for the README, from the raw files of the last whole signoff run
-plots: setup
+# plots for the README, from the raw files of the last whole signoff run and the built layout (KLayout's module)
+plots: setup layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[plot]'
 	$(PYTHON) tools/plots.py
+	$${PYTHON_EXE:-python3} tools/layout_plot.py
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

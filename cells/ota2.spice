@@ -40,49 +40,49 @@ XRS2 rs1 tailn vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 XMNP pbias ib vss vss sky130_fd_pr__nfet_01v8 L=3 W=240 nf=48 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * pbias diode: same unit as the sources
 XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS1a foldp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS1b foldp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS1c foldp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS1d foldp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS1e foldp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS1f foldp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS1g foldp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS1h foldp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS1i foldp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS1j foldp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS1k foldp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS2a foldn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS2b foldn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS2c foldn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS2d foldn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS2e foldn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS2f foldn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS2g foldn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS2h foldn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS2i foldn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS2j foldn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* source unit: eleven a side, the fold branches at twice OTA1's current
+* source unit: eleven a side, the fold branches at 1.7 times OTA1's current
 XMS2k foldn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=48 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * cascode bias sink: one unit

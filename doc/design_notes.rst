@@ -73,3 +73,80 @@ Noise sweep stopped short of the band
 -------------------------------------
 ngspice's decade sweep from 1 kHz ended at 199.5 MHz, and the integration refused the band. The sweep now runs to
 1 GHz and the band edges are interpolated on log axes.
+
+More fold current made the distortion worse
+-------------------------------------------
+THD at slow_cold was -41.3 dB, and OTA2's fold branches swung from 54 uA down to 20 uA in the tone. Adding pfet
+source units alone (fourteen a side) lifted the least fold current to 138 uA, twice the 68 uA peak output current,
+but THD fell to -38.4 dB: the fold devices took the extra current at the same gate bias, so the fold nodes rose and
+the sources came within 15 to 23 mV of triode. The distortion comes from the pair, whose current swings by more
+than half its bias at F of about 2. OTA2 now has its own cell with six tail units a side (155 uA a side at tt) and
+eleven source units a side, which gives -42.8 dB at slow_cold on the extraction.
+
+Three times the fold current widened the f0 spread
+--------------------------------------------------
+With the fold devices and the mirror scaled up to keep the fold branches above twice the peak signal current
+(W = 240 fold devices, sixteen sources a side), the mirror's degeneration drop pushed the mirror node up until the
+fold device on the mirror side went into triode at slow_hot (-58 mV), and f0 there fell 4.6%. The ratio of f0 at
+slow_cold_low_rc to slow_hot grew from 1.76 to 1.85, which leaves no room for mismatch in the window. Halving the
+mirror's degeneration cured the headroom but put noise at 298 uVrms. Resistors under the source units left them in
+triode at slow_cold_low_rc (-17 to -37 mV), since 1.62 V has no room for the drop. OTA2 keeps fold devices of W = 120 at twice OTA1's fold current.
+
+OTA2's Gm followed the supply
+-----------------------------
+At 1.5 times the pair current, OTA2's Gm moved 0.49% from 1.62 to 1.98 V at slow_hot_low_rc, over the 0.4% row.
+The fold nodes follow vdd, so the pair's drain voltage does too, and the short lvt pair's gm moved with it. Longer
+source units (L = 3) gave only 0.46%. A pair of L = 1.2 um (W = 82 um, the same W/L) gives 0.39%. OTA1 keeps its
+four tail units a side and L = 0.7 um (0.40%); five tail units a side, tried for Q, raised its figure to 0.48%.
+
+Long pfet sources ran out of room when hot
+------------------------------------------
+Source units of L = 4 um cut the output noise by 8 to 10 uVrms, but their Vdsat of 0.29 V hot with R low left the fold
+device in triode at slow_hot_low_rc (-18 mV) whichever way the cascode bias was set. The sources stay at L = 2 um.
+
+The fixed-width resistor is the scalable one here
+-------------------------------------------------
+Magic draws res_high_po only at the kit's fixed widths, so every resistor moved to sky130_fd_pr__res_high_po_2p85.
+In the kit's combined models, which signoff simulates, that subcircuit calls the scalable res_high_po at
+W = 2.85 um: both give 667.17 Ohm for the L = 4.6 um unit at tt and 27 C. The 2.7% step that another model library
+shows did not appear, and f0 did not move. tests/test_budget.py holds the unit against the budget in ngspice.
+
+The start-up detector counted as a headroom miss
+------------------------------------------------
+At ff, 95 C and 1.98 V the headroom bench reported -666 mV in the bias. The start-up detector's devices are a
+switch chain in triode by design, and hot they draw just over the 100 nA under which the bench ignores a device. The
+bench now leaves out every device on the detector's nets (sense, dl, dk and ds of the bias), which keep their names
+in an extracted netlist too.
+
+Cascodes squeezed at the process skew corners
+---------------------------------------------
+The crossings found three devices under the 50 mV headroom row: the bias's XM3 cascode at fs, 95 C, 1.98 V (3 mV),
+the followers' source units at fs and ff, -40 C, 1.62 V with R and C high (39 mV), and OTA2's mirror-side fold
+device at slow_hot_low_rc with the input at 0.8 V (32 mV, a locked row). The level shift XMf is now W = 8 um, so
+d2 sits lower under the cascode, the follower source units are 16/0.5 um, and OTA2's mirror is W = 45 um, which
+lowers the mirror node.
+
+No via4 was written
+-------------------
+The first top cell failed LVS with every block's supply and every signal net open. Magic draws a via4 as the cut
+with its enclosure and writes no cut into a shape under 1.18 um, so the 0.8 um squares of the top script were
+empty. Each via4 is now 1.2 um, and the supply ties are one long via4 a strap.
+
+Follower pair dummies were kept by LVS
+--------------------------------------
+Sign-off LVS drops a dummy only when all its terminals share one net. The follower's pair dummies had their
+diffusion on the tail and their gates on vss, so they showed up as an extra lvt device on the tail. They are off;
+the OTAs' pair dummies sit wholly on vss and stay.
+
+The MIM array's extraction lowered f0 by 5 to 6%
+-----------------------------------------------
+On the first extraction f0 was 27.2 MHz at slow_hot and Q at tt 0.746. Magic adds the met4 top plate's
+capacitance to the met3 sheet, about 40 fF a unit, and the routing added its own. C1:C2 went from 11:4 to 3:1,
+which brings Q to 0.714 at tt, and the unit side from 15.1 to 20.45 um centres f0 at 38.1 MHz between slow_hot
+and slow_cold_low_rc on the extraction.
+
+The layout fault opened the array's nets
+----------------------------------------
+Drawing R1's units at twice their length grows the array cell downwards, so its port pads moved 4.6 um up from the
+cell's corner and the top's straps missed them. The fault patch now moves the top's pad table with them, so the
+only difference that LVS sees is R1's length.

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work, and a second reading of the plan and the specification added two cases
-(13 and 14). Each row gives the failing case, its severity, what the design does about it and the run or test that
-covers it. Figures name their run: "run A" is ``signoff run signoff/hosbiq.toml`` on this commit, whose figures by
-corner are in doc/results.md.
+(13 and 14). A review of the first whole run on the schematic added four more (15 to 18). Each row gives the
+failing case, its severity, what the design does about it and the run or test that covers it. Figures name their
+run: "run B" is ``signoff run signoff/hosbiq.toml`` and ``signoff run signoff/hosbiq_layout.toml`` on this commit,
+on the drawn filter's extraction, whose figures by corner are in doc/results.md; "crossings" is ``make crossings``,
+whose figures are in doc/crossings.md.
 
 .. list-table::
    :header-rows: 1
@@ -22,27 +24,31 @@ corner are in doc/results.md.
        0.15 um pfet diode gave a loop gain of only 15 to 30 on its block bench.
      - Project row ``headroom`` (50 mV on every conducting device, input at 0.80 and 1.00 V) at slow_cold,
        slow_cold_low_rc and the two hot low-RC corners, printed by the headroom bench; thd and function rows at
-       every corner. Run A: least margin 67.6 mV (slow_cold_low_rc, input at 0.80 V); worst THD -41.3 dB at slow_cold.
+       every corner. Run B: least margin 69.3 mV (slow_cold_low_rc, input at 0.80 V); worst THD -42.8 dB at
+       slow_cold. The crossings find the followers' sources and OTA2's fold device short of 50 mV at some skewed
+       corners, listed in doc/crossings.md.
    * - 2
      - Every Gm copies one beta multiplier, so its offset moves f0 alike in every sample.
      - blocker
      - Bias matching from area: multiplier lvt devices of 400 um^2 each, pfet mirror units of 160 um^2, and a 2:1
-       mirror that puts both multiplier devices in weak inversion. The pair's degeneration (F about 2.2) divides
-       what remains. The budget predicts a sigma of f0 of 0.49%.
-     - f0 row, 30 samples at each of the five locked corners. Run A: f0 from 28.94 to 50.88 MHz over 150 samples, sigma 0.43% to 0.54% of the mean at each corner.
+       mirror that puts both multiplier devices in weak inversion. The pairs' degeneration (F of 1.89 in OTA1 and
+       2.12 in OTA2) divides what remains. The budget predicts a sigma of f0 of 0.52%.
+     - f0 row, 30 samples at each of the five locked corners. Run B: f0 from 28.76 to 50.86 MHz over 150 samples,
+       sigma 0.44% to 0.51% of the mean at four corners and 0.67% at slow_cold_low_rc.
    * - 3
      - The f0 window depends on the unit geometry; long thin resistors and small MIM units leave no room.
      - serious
-     - 1 pF MIM units (22.2 um side) and one res_high_po unit (W 2.85 um, L 4.6 um, head 17% of 667 Ohm) for R1, Rs
-       and the bias resistor. The budget computes the passive spread from the kit's equations: 1.789 of the window's
-       1.857.
+     - MIM units of 20.45 um side (0.85 pF) and one res_high_po unit (W 2.85 um, L 4.6 um, head 17% of 667 Ohm)
+       for R1, Rs and the bias resistor. The budget computes the passive spread from the kit's equations: 1.792 of
+       the window's 1.857.
      - tests/test_budget.py (hand values of the unit, sheet corners, temperature coefficient, MIM unit); f0 row at
        slow_hot and fast_cold.
    * - 4
      - Headroom is least at ss, -40 C, 1.62 V with R and C low, which the first corner list missed.
      - serious
      - Locked corner slow_cold_low_rc.
-     - Every row runs there. Run A: every row met there, headroom 67.6 mV and follower phase margin 58.6 degrees the least of any corner.
+     - Every row runs there. Run B: every row met there, headroom 69.3 mV and follower phase margin 59.6 degrees
+       the least of any corner.
    * - 5
      - bias_settle against the bias's own final value passes a dead bias and a start-up that never releases.
      - serious
@@ -57,32 +63,35 @@ corner are in doc/results.md.
      - Z sits on an nfet mirror referenced to vss; the multiplier's K device is cascoded and every bias pfet has a
        cascode.
      - Project row ``ota_supply`` (0.4%, the budget's supply line) from the OTA bench with the real bias at 1.62 and
-       1.98 V. Run A: 0.28% to 0.40% (0.397% at slow_hot_low_rc), met.
+       1.98 V, one figure for each OTA. Run B: 0.28% to 0.40% (0.396% at slow_hot_low_rc), met.
    * - 7
      - The budget's lines overran its room, and a loop gain of 60 alone bounds follower tracking only loosely.
      - serious
      - Lines add linearly against the computed room (hosbiq.budget); each follower keeps a loop gain of 60 or more
        with a ratio of 1.4 or less between corners.
-     - ``make budget`` (margin -0.09% with the design's figures, while run A's f0 row still fits the window).
-       Stability bench in run A: loop gain 216 to 268 (W1) and 270 to 350 (W2) over the five locked corners,
-       ratios 1.24 and 1.29. With the two added hot corners W2's ratio is 1.43, over the rule's 1.4 at
-       fast_hot_low_rc (244); f0 there is not a locked row, and it is left as it is.
+     - ``make budget`` (margin -0.37% with its allowances, while run B's f0 row fits the window with 4.8% to
+       spare; the README says which lines are pessimistic). Stability bench in run B: loop gain 227 to 281 (W1)
+       and 278 to 354 (W2) over the five locked corners, ratios 1.24 and 1.27. With the two added hot corners W2's
+       ratio is 1.42, over the rule's 1.4 at fast_hot_low_rc (248); f0 is not a row there, and it is left as it is.
    * - 8
      - A configuration of kind models runs no DRC, LVS or extraction, so a drawn filter with errors could land.
      - serious
-     - The drawn filter gets its own configuration of kind analog.
-     - Not built yet: the layout and its configuration are on the pending list.
+     - The drawn filter gets its own configuration of kind analog, signoff/hosbiq_layout.toml, with f0 of the
+       drawn filter at tt, slow_hot and fast_cold.
+     - Run B: zero DRC errors in Magic and KLayout, LVS matched, f0 of the drawn filter 29.00 to 49.26 MHz. The
+       layout fault r1_double_squares is caught by LVS.
    * - 9
      - Excess phase: the W2 follower alone lags 5.5 degrees at 40 MHz, and a slow mirror pushes peaking up.
      - minor
      - One budget of 10 degrees of total lag; fold and mirror poles kept high.
-     - peaking row at every corner; the ac bench's fitted Q. Run A: peaking 0.50 dB at fast_cold, fitted Q 0.82 at tt.
+     - peaking row at every corner; the ac bench's fitted Q. Run B: peaking 0.09 dB at fast_cold, fitted Q 0.71
+       at tt (row 16).
    * - 10
      - k = 2(1 - 1/sqrt(K))/n is about 0.8, not 1, so a first cut sized with 1 lands f0 low.
      - minor
      - The multiplier runs in weak inversion (k about 2.7), and Gm is set by the degeneration, not by k. f0 at tt
        is centred by the length of the one resistor unit.
-     - f0 and function rows at tt. Run A: mean f0 at tt 38.09 MHz.
+     - f0 and function rows at tt. Run B: mean f0 at tt 37.48 MHz.
    * - 11
      - Neither circuit fault moves a figure of the model.
      - minor
@@ -92,15 +101,54 @@ corner are in doc/results.md.
      - An offset between the input common mode and vcm lands on OTA2's input.
      - minor
      - The datasheet states 10 mV; the degeneration covers it.
-     - One tone run with the input at 0.91 V, outside CI. Run with ``signoff sim signoff/hosbiq.toml tone --at offset=0.01``: THD -49.0 dB at tt and -43.3 dB at slow_cold, against -47.3 and -41.3 dB with no offset.
+     - One tone run with the input at 0.91 V, outside CI, on the extraction:
+       ``signoff sim signoff/hosbiq.toml tone --at offset=0.01`` gave THD -48.3 dB at tt and -43.9 dB at slow_cold,
+       against -47.5 and -42.8 dB with no offset in run B.
    * - 13
      - Noise goes as kT/C and is worst hot with C low, a corner that the locked list does not have.
      - serious
      - The project configuration adds slow_hot_low_rc and fast_hot_low_rc (ss and ff, 1.62 V, 95 C, R and C low),
        so the noise row, and every other row, runs there too.
-     - noise row at both added corners. Run A: 260.2 uVrms at slow_hot_low_rc and 262.9 uVrms at fast_hot_low_rc, the worst two corners, met.
+     - noise row at both added corners. Run B: 287.9 uVrms at slow_hot_low_rc and 289.4 uVrms at
+       fast_hot_low_rc, the worst two corners, met.
    * - 14
      - The constant-gm bias needs most overdrive hot with R low, where no tone run looked.
      - serious
      - The headroom rule applies at the two added hot low-RC corners, and the thd row runs there.
-     - Project row ``headroom`` and the thd row at slow_hot_low_rc and fast_hot_low_rc. Run A: headroom 80.7 and 89.0 mV, THD -50.1 and -51.6 dB at the two corners, met.
+     - Project row ``headroom`` and the thd row at slow_hot_low_rc and fast_hot_low_rc. Run B: headroom 70.9 and
+       81.8 mV, THD -50.1 and -51.3 dB at the two corners, met.
+   * - 15
+     - THD at slow_cold had 1.3 dB of margin. OTA2 delivers up to 68 uA into R1 at the tone's peak from fold branches
+       at 54 uA and a pair at 74 uA a side, so one fold branch fell to 20 uA.
+     - serious
+     - OTA2 is a cell of its own with 1.5 times the pair current (six tail units a side, pair L = 1.2 um for the
+       supply row) and 1.7 times the fold current (eleven source units a side, fold devices of W = 120 um). Raising
+       the fold current alone made THD worse, and three times the fold current either pushed f0's corner ratio to
+       1.85 (a fold device in triode when slow and hot) or, with less mirror degeneration, noise to 298 uVrms
+       (design notes). The aim of -46 dB is not reached, and the fold branches do not keep
+       twice the peak signal current: the least fold current is 0.81 of it at slow_cold and 1.66 of it hot.
+     - thd row at every corner. Run B: -42.8 dB at slow_cold, -46.1 dB at slow_hot, -47.5 dB at tt. Crossings:
+       OTA2's least fold current at every corner, from the fold_current bench on the schematic.
+   * - 16
+     - Q at tt was 0.82 against 0.707: Gm R1 near 0.93 and C2/C1 of 0.5 give 0.66, and about 12 degrees of excess
+       phase lift it.
+     - serious
+     - The W1 follower runs at 1.5 times its current (pair 60/0.35 um, compensation 0.38 pF), which lowers its lag.
+       The rest is taken out by the capacitor ratio, C1 = 3 C2, set on the extraction. The aim of 65 degrees of
+       follower phase margin is not reached.
+     - ac bench's fitted Q and peaking row at every corner on the extraction. Run B: Q 0.714 at tt and 0.666 to
+       0.757 over the seven corners, peaking 0.09 dB or less; follower phase margin 59.6 degrees least.
+   * - 17
+     - ``make budget`` gave a margin of -0.09% with the design's figures.
+     - minor
+     - The budget now uses the fixed-width unit, both OTAs' F and the drawn MIM unit, and gives -0.37%. Its k drift,
+       tracking and parasitics lines are pessimistic: the transistors narrow the spread rather than widen it.
+     - ``make budget``; README, error budget. Run B: f0 means at slow_cold_low_rc and slow_hot 1.726 apart against
+       the passives' 1.792; the 30-sample extremes 1.768 apart, 4.8% inside the window.
+   * - 18
+     - Magic draws res_high_po only at fixed widths and extracts sky130_fd_pr__res_high_po_2p85, which LVS treats as
+       another device than the scalable res_high_po.
+     - serious
+     - Every resistor of the leaves and the top is the fixed-width unit. In the kit's combined models it is the
+       scalable model at W = 2.85 um, so f0 did not move (667.17 Ohm for the unit at tt either way).
+     - LVS in run B; tests/test_budget.py::test_fixed_width_unit_in_ngspice.

@@ -87,7 +87,7 @@ class Design:
 
     res_width: float = 2.85
     res_length: float = 4.6
-    mim_side: float = 15.1
+    mim_side: float = 20.45
     degeneration_units: int = 2  # Rs, units in series
     bias_resistor_units: float = 10.5
     # F = 1 + (gm + gmb) Rs / 2 of each OTA pair, from Gm = (2 / Rs) (F - 1) / F with the ota_supply bench's Gm at tt
