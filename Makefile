@@ -47,8 +47,9 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
-# ota2's script sets its sizes and then runs ota's
+# ota2 and output_follower set their sizes and then run ota's and follower's scripts
 build/layout/ota2.gds: layout/ota.tcl
+build/layout/output_follower.gds: layout/follower.tcl
 
 build/layout/hosbiq.gds: layout/hosbiq.tcl $(BLOCKS:%=build/layout/%.gds)
 	@rm -f $@

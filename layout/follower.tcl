@@ -1,25 +1,31 @@
-set cell follower
+# follower: folded unity-gain follower
 
 # sizes: finger width w and length l in um, fingers per unit nf, units
 #   pair    XM1 and XM2, per side, nf even so that neighbouring units share a source
 #   tail    XM5*, XM10, XM11 and XM13 are one more unit each in the same row
 #   source  XM3* and XM4*, per side and even, XM12 is one more unit in the row
 #   pcref   XM15
-#   comp    XC1, w and l only
-array set size {
-    pair    {   5  0.35  2   6 }
-    tail    {   6  0.5   4   9 }
-    source  {   4  0.5   4   6 }
-    casc    {   5  0.2   6   1 }
-    pcref   {   5  0.2   4   1 }
-    diode   { 0.9  0.2   1   1 }
-    mirror  { 1.8  0.3   1   1 }
-    comp    { 13.5  13.5 }
-}
-set out_width 0.4
+#   comp    XC1, w and l only, no cap when left out
+if {![info exists cell]} {
+    set cell follower
+    array set size {
+        pair    {   5  0.35  2   6 }
+        tail    {   6  0.5   4   9 }
+        source  {   4  0.5   4   6 }
+        casc    {   5  0.2   6   1 }
+        pcref   {   5  0.2   4   1 }
+        diode   { 0.9  0.2   1   1 }
+        mirror  { 1.8  0.3   1   1 }
+        comp    { 13.5  13.5 }
+    }
+    set out_width 0.4
 
-# dummy fingers at the pair's ends, off: their diffusion is the tail, so LVS keeps them as devices
-set pair_dummies 0
+    # dummy fingers at the pair's ends, off: their diffusion is the tail, so LVS keeps them as devices
+    set pair_dummies 0
+
+    # fold source units in same-side pairs, forced when nf is odd
+    set paired_sources 0
+}
 
 proc um {value} {
     return [format %.3fum [expr {round($value * 200) / 200.0}]]
@@ -308,10 +314,10 @@ lassign $size(diode) w l nf
 set x [expr {$x - [ringwidth $l $nf]}]
 device XM14 pfet_01v8 $w $l [chain vdd $nf pcasc] $x $y viagt 100
 
-# fold sources, units with an odd finger count pair up to share their drains
+# fold sources, paired units share their drains
 lassign $size(source) w l nf units
 set drains pref
-if {$nf % 2} {
+if {$paired_sources || $nf % 2} {
     foreach side [abba fold_inp fold_inn [expr {$units / 2}]] {lappend drains $side $side}
 } else {
     lappend drains {*}[abba fold_inp fold_inn $units]
@@ -442,24 +448,30 @@ riser $x_out $out_width $y_high $y_out
 
 # compensation cap, bottom plate down to the vss rail, clear of the
 # source row because the cap is taller than the gap beside the pair
-lassign $size(comp) w l
-set x [expr {max([get N3 x2], [get P1 x2]) + 1.0}]
-box values [um $x] [um [expr {[get N1 y2] + 0.6}]] [um $x] [um [expr {[get N1 y2] + 0.6}]]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC1 w $w l $l
-lassign [lmap v [instance list abutment XC1] {expr {$v * 0.005}}] cap_x1 cap_y1 cap_x2 cap_y2
-set cap_y [expr {($cap_y1 + $cap_y2) / 2}]
-via3 $x_out $cap_y
-rect m4 $x_out [expr {$cap_y - 1}] [expr {$cap_x1 + 2}] [expr {$cap_y + 1}]
+if {[info exists size(comp)]} {
+    lassign $size(comp) w l
+    set x [expr {max([get N3 x2], [get P1 x2]) + 1.0}]
+    box values [um $x] [um [expr {[get N1 y2] + 0.6}]] [um $x] [um [expr {[get N1 y2] + 0.6}]]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC1 w $w l $l
+    lassign [lmap v [instance list abutment XC1] {expr {$v * 0.005}}] cap_x1 cap_y1 cap_x2 cap_y2
+    set cap_y [expr {($cap_y1 + $cap_y2) / 2}]
+    via3 $x_out $cap_y
+    rect m4 $x_out [expr {$cap_y - 1}] [expr {$cap_x1 + 2}] [expr {$cap_y + 1}]
+}
 
 # rails
-set right [expr {max([get N1 x2], [get N3 x2], [get P1 x2], $cap_x2 + 2) + 0.5}]
+set edges [list [get N1 x2] [get N3 x2] [get P1 x2] [expr {$x_out + $out_width}]]
+if {[info exists size(comp)]} {lappend edges [expr {$cap_x2 + 2}]}
+set right [expr {[tcl::mathfunc::max {*}$edges] + 0.5}]
 set rail_low [expr {[get N1 y1] - 1.0}]
 set rail_high [expr {[get P1 y2] + 1.0}]
 rect m2 $left $rail_low $right [expr {[get N1 y1] + 0.2}]
 rect m2 $left [expr {[get P1 y2] - 0.2}] $right $rail_high
-rect m3 [expr {$cap_x1 + 0.5}] $rail_low [expr {$cap_x1 + 4.5}] [expr {$cap_y1 + 0.5}]
-for {set x [expr {$cap_x1 + 0.8}]} {$x < $cap_x1 + 4.3} {set x [expr {$x + 0.7}]} {
-    via2 $x [expr {$rail_low + 0.4}]
+if {[info exists size(comp)]} {
+    rect m3 [expr {$cap_x1 + 0.5}] $rail_low [expr {$cap_x1 + 4.5}] [expr {$cap_y1 + 0.5}]
+    for {set x [expr {$cap_x1 + 0.8}]} {$x < $cap_x1 + 4.3} {set x [expr {$x + 0.7}]} {
+        via2 $x [expr {$rail_low + 0.4}]
+    }
 }
 foreach name {N1 P1} y [list [get N1 y1] [get P1 y2]] {
     rect m1 [expr {[get $name x1] + 0.6}] [expr {$y - 0.13}] [expr {[get $name x2] - 0.6}] [expr {$y + 0.13}]

@@ -32,7 +32,7 @@ def response(run, out):
     axes.set_ylabel("gain (dB)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
-    axes.set_title("Hosbiq response at each corner (schematic)", fontsize=9)
+    axes.set_title("Hosbiq response at each corner (extracted)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "response.png")
 
@@ -48,7 +48,7 @@ def tone(run, out):
     axes.set_ylabel("voltage (V)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
-    axes.set_title("Power-up and 4 MHz tone at tt (schematic)", fontsize=9)
+    axes.set_title("Power-up and 4 MHz tone at tt (extracted)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "tone.png")
 
