@@ -51,6 +51,9 @@ build/layout/%.gds: layout/%.tcl
 build/layout/ota2.gds: layout/ota.tcl
 build/layout/output_follower.gds: layout/follower.tcl
 
+# every block sources the shared access procs
+$(BLOCKS:%=build/layout/%.gds): layout/access.tcl
+
 build/layout/hosbiq.gds: layout/hosbiq.tcl $(BLOCKS:%=build/layout/%.gds)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/hosbiq.log 2>&1 < /dev/null

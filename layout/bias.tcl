@@ -116,43 +116,7 @@ proc gateup {x ypad ystack} {
     stack $x $ystack
 }
 
-# met4 pad on a m3 port
-proc portpad {x y} {
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m4 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-# true when no m3 lies within 0.4 um of a square of half size h
-proc m3free {x y h} {
-    set r [expr {$h + 0.4}]
-    box values [iu [expr {$x - $r}]] [iu [expr {$y - $r}]] [iu [expr {$x + $r}]] [iu [expr {$y + $r}]]
-    select clear
-    select area m3
-    set hit [lindex [what -list] 0]
-    select clear
-    expr {$hit eq {}}
-}
-
-# met4 strap over a m2 rail, tied down by stacked via2 and via3 about
-# every 15 um; each tie steps right until its m3 clears the m3 already drawn
-proc strap {y1 y2 x1 x2 yrail xa xb} {
-    rect m4 $x1 $y1 $x2 $y2
-    set ties {}
-    set x [expr {$xa + 0.8}]
-    for {set n 0} {$n < 4000 && $x < $xb - 0.8} {incr n} {
-        if {[m3free $x $yrail 0.5]} {
-            rect m3 [expr {$x - 0.5}] [expr {$yrail - 0.5}] [expr {$x + 0.5}] [expr {$yrail + 0.5}]
-            rect via2 [expr {$x - 0.4}] [expr {$yrail - 0.4}] [expr {$x + 0.4}] [expr {$yrail + 0.4}]
-            rect via3 [expr {$x - 0.4}] [expr {$yrail - 0.4}] [expr {$x + 0.4}] [expr {$yrail + 0.4}]
-            lappend ties $x
-            set x [expr {$x + 15.0}]
-        } else {
-            set x [expr {$x + 0.25}]
-        }
-    }
-    return $ties
-}
+source layout/access.tcl
 
 units internal
 cellname rename (UNNAMED) bias
@@ -515,23 +479,8 @@ set strap(vss) [list $by1 [expr {$by1 + 3.0}]]
 set strap(vdd) [list [expr {$y_vdd - 1.5}] [expr {$y_vdd + 1.5}]]
 
 # lower-left corner to the origin
-select top cell
-set bb [box values]
-set offset [lmap v [lrange $bb 0 1] {expr {$v / 200.0}}]
-box values -10000000 -10000000 10000000 10000000
-select area
-foreach name $instances {select more cell $name}
-box values [lindex $bb 0] [lindex $bb 1] [lindex $bb 0] [lindex $bb 1]
-move to 0 0
-select clear
-select top cell
-set bb [box values]
-puts "bbox [lmap v $bb {expr {$v / 200.0}}] um"
-foreach name [lsort [array names port]] {
-    lassign $port($name) x y layer
-    puts [format "port %s %s %.3f %.3f" $name $layer [expr {$x - [lindex $offset 0]}] \
-        [expr {$y - [lindex $offset 1]}]]
-}
+set offset [to_origin $instances]
+print_ports $offset
 
 foreach name [lsort [array names access]] {
     lassign $access($name) x y

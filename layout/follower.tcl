@@ -223,46 +223,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# met4 pad over a port, moved dy off its via stack; the m2 ports get their own via2
-proc portpad {x y {from m3} {dy 0}} {
-    if {$from eq "m2"} {via2 $x $y}
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    set yc [expr {$y + $dy}]
-    rect m4 [expr {$x - 1.0}] [expr {$yc - 1.0}] [expr {$x + 1.0}] [expr {$yc + 1.0}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    puts [format "pad %.3f %.3f" $x $yc]
-}
-
-# true when no m3 lies within 0.4 um of a square of half size h
-proc m3free {x y h} {
-    set r [expr {$h + 0.4}]
-    box values [um [expr {$x - $r}]] [um [expr {$y - $r}]] [um [expr {$x + $r}]] [um [expr {$y + $r}]]
-    select clear
-    select area m3
-    set hit [lindex [what -list] 0]
-    select clear
-    expr {$hit eq {}}
-}
-
-# met4 strap over a m2 rail, tied down by stacked via2 and via3 about
-# every 15 um; each tie steps right until its m3 clears the m3 already drawn
-proc strap {y1 y2 x1 x2 yrail} {
-    rect m4 $x1 $y1 $x2 $y2
-    set ties {}
-    set x [expr {$x1 + 0.8}]
-    for {set n 0} {$n < 1000 && $x < $x2 - 0.8} {incr n} {
-        if {[m3free $x $yrail 0.5]} {
-            rect m3 [expr {$x - 0.5}] [expr {$yrail - 0.5}] [expr {$x + 0.5}] [expr {$yrail + 0.5}]
-            rect via2 [expr {$x - 0.4}] [expr {$yrail - 0.4}] [expr {$x + 0.4}] [expr {$yrail + 0.4}]
-            rect via3 [expr {$x - 0.4}] [expr {$yrail - 0.4}] [expr {$x + 0.4}] [expr {$yrail + 0.4}]
-            lappend ties $x
-            set x [expr {$x + 15.0}]
-        } else {
-            set x [expr {$x + 0.25}]
-        }
-    }
-    puts [format "strap %.3f %.3f ties %s" $y1 $y2 $ties]
-}
+source layout/access.tcl
 
 cellname rename (UNNAMED) $cell
 snap internal
@@ -492,12 +453,14 @@ pin out m3 [expr {$x_out - $out_width / 2}] [expr {$y_out - 0.2}] \
     [expr {$x_out + $out_width / 2}] [expr {$y_out + 0.2}]
 
 # met4 access; ib and inn run 1 um apart, so their pads are pushed apart
-portpad [expr {$left + 1.0}] $y_gate1 m2 -0.65
-portpad [expr {$left + 1.0}] $y_inn m2 0.65
-portpad [expr {$left + 1.0}] $y_inp m2
-portpad $x_out $y_out
-strap $rail_low [expr {$rail_low + 3.0}] $left $right [expr {$rail_low + 0.6}]
-strap [expr {$rail_high - 3.0}] $rail_high $left $right [expr {$rail_high - 0.6}]
+foreach {x y from dy} [list [expr {$left + 1.0}] $y_gate1 m2 -0.65 [expr {$left + 1.0}] $y_inn m2 0.65 \
+        [expr {$left + 1.0}] $y_inp m2 0 $x_out $y_out m3 0] {
+    puts [format "pad %.3f %.3f" {*}[portpad $x $y $from $dy]]
+}
+foreach {y1 y2 yrail} [list $rail_low [expr {$rail_low + 3.0}] [expr {$rail_low + 0.6}] \
+        [expr {$rail_high - 3.0}] $rail_high [expr {$rail_high - 0.6}]] {
+    puts [format "strap %.3f %.3f ties %s" $y1 $y2 [strap $y1 $y2 $left $right $yrail]]
+}
 
 # saved from inside the folder, since a path in save becomes the cell name
 file mkdir build/layout

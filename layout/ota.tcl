@@ -150,44 +150,7 @@ proc connect {net ytrunk} {
     hwire m2 $ytrunk [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.4
 }
 
-# met4 pad over a port; the m2 ports get their own via2
-proc portpad {x y {from m3}} {
-    if {$from eq "m2"} {via2 $x $y}
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m4 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-# true when no m3 lies within 0.4 um of a square of half size h
-proc m3free {x y h} {
-    set r [expr {$h + 0.4}]
-    box values [iu [expr {$x - $r}]] [iu [expr {$y - $r}]] [iu [expr {$x + $r}]] [iu [expr {$y + $r}]]
-    select clear
-    select area m3
-    set hit [lindex [what -list] 0]
-    select clear
-    expr {$hit eq {}}
-}
-
-# met4 strap over a m2 rail, tied down by stacked via2 and via3 about
-# every 15 um; each tie steps right until its m3 clears the m3 already drawn
-proc strap {y1 y2 x1 x2 yrail xa xb} {
-    rect m4 $x1 $y1 $x2 $y2
-    set ties {}
-    set x [expr {$xa + 0.8}]
-    for {set n 0} {$n < 4000 && $x < $xb - 0.8} {incr n} {
-        if {[m3free $x $yrail 0.5]} {
-            rect m3 [expr {$x - 0.5}] [expr {$yrail - 0.5}] [expr {$x + 0.5}] [expr {$yrail + 0.5}]
-            rect via2 [expr {$x - 0.4}] [expr {$yrail - 0.4}] [expr {$x + 0.4}] [expr {$yrail + 0.4}]
-            rect via3 [expr {$x - 0.4}] [expr {$yrail - 0.4}] [expr {$x + 0.4}] [expr {$yrail + 0.4}]
-            lappend ties $x
-            set x [expr {$x + 15.0}]
-        } else {
-            set x [expr {$x + 0.25}]
-        }
-    }
-    return $ties
-}
+source layout/access.tcl
 
 units internal
 cellname rename (UNNAMED) $cell
@@ -506,18 +469,8 @@ set ties(vdd) [strap [expr {$by2 - 3.0}] $by2 $bx1 $bx2 [expr {$y_vdd + (1.2 - 0
 set strap(vss) [list $by1 [expr {$by1 + 3.0}]]
 set strap(vdd) [list [expr {$by2 - 3.0}] $by2]
 
-# lower-left corner to the origin, then the ports; select area takes paint
-# only, so the device cells are added by name
-select top cell
-set bb [box values]
-set offset [lmap v [lrange $bb 0 1] {expr {$v / 200.0}}]
-box values -10000000 -10000000 10000000 10000000
-select area
-foreach name [array names dev] {select more cell $name}
-select more cell res
-box values [lindex $bb 0] [lindex $bb 1] [lindex $bb 0] [lindex $bb 1]
-move to 0 0
-select clear
+# lower-left corner to the origin, then the ports
+set offset [to_origin [concat [array names dev] res]]
 foreach name [lsort [array names port]] {
     lassign $port($name) x y layer half
     set x [expr {$x - [lindex $offset 0]}]

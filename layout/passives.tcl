@@ -54,6 +54,8 @@ proc stack {x y top} {
     square m4 $x [expr {$y+1.0}] 0.21
 }
 
+proc via2 {x y} {square via2 $x $y 0.14}
+
 proc via4 {x y} {
     square m4 $x $y 0.59
     square via4 $x $y 0.59
@@ -66,6 +68,8 @@ proc z2_strap {x1 y1 x2 y2} {
     rect m5 [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] \
         [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
 }
+
+source layout/access.tcl
 
 proc unit_x {c} {expr {$c * $::pitch_x}}
 proc unit_y {r} {expr {$r * $::pitch_y}}
@@ -213,15 +217,6 @@ label vss FreeSans 1 0 0 0 c m3
 port make
 set port(vss) [list [expr {$x_max - 1.0}] [expr {$y_max - 1.0}] m3]
 
-# met4 access: vcm pad on its m2 line, vss pads in the outer row gaps of the
-# dummy columns, where no z1 or z2 metal runs
-proc portpad {x y} {
-    square via2 $x $y 0.14
-    square m3 $x $y 0.25
-    square via3 $x $y 0.16
-    square m4 $x $y 1.0
-}
-
 # vss pad in the gap above dummy row r of column c; row gaps have no m3, so
 # m3 bridges the two bottom plates. A free 3 um pad would miss the wide m4
 # spacing (met4.5b) to the top plates by 5 nm, so the pad runs onto the two
@@ -239,30 +234,17 @@ proc vsspad {r c} {
     return [list $x $y]
 }
 
+# met4 access: vcm pad on its m2 line, vss pads in the outer row gaps of the
+# dummy columns, where no z1 or z2 metal runs
 lassign $port(vcm) x y
-portpad $x $y
+portpad $x $y m2
 set pad(vcm) [list $x $y]
 set pad(vss_low) [vsspad 0 0]
 set pad(vss_high) [vsspad [expr {$rows - 2}] [expr {$cols - 1}]]
 
 # lower-left corner to the origin
-select top cell
-set bb [box values]
-set offset [lmap v [lrange $bb 0 1] {expr {$v / 200.0}}]
-box values -10000000 -10000000 10000000 10000000
-select area
-foreach name $instances {select more cell $name}
-box values [lindex $bb 0] [lindex $bb 1] [lindex $bb 0] [lindex $bb 1]
-move to 0 0
-select clear
-select top cell
-set bb [box values]
-puts "bbox [lmap v $bb {expr {$v / 200.0}}] um"
-foreach name [lsort [array names port]] {
-    lassign $port($name) x y layer
-    puts [format "port %s %s %.3f %.3f" $name $layer [expr {$x - [lindex $offset 0]}] \
-        [expr {$y - [lindex $offset 1]}]]
-}
+set offset [to_origin $instances]
+print_ports $offset
 foreach name [lsort [array names pad]] {
     lassign $pad($name) x y
     puts [format "pad %s m4 %.3f %.3f" $name [expr {$x - [lindex $offset 0]}] \

@@ -123,7 +123,7 @@ again from cells/.
 | cells/ | the leaf blocks as hand-written SPICE subcircuits, each device with the reason for its size |
 | xschem/ | the leaf schematics, typed out from cells/ by tools/schematic.py, netlisted by xschem |
 | spice/ | the top level (hosbiq.spice), hand-written: bias, two OTAs, two followers, C1, C2, R1 |
-| layout/ | one Magic script per drawn block (bias, ota, ota2, follower, output_follower, and passives for C1, C2 and R1) and the top (hosbiq.tcl), all with the kit's device generators |
+| layout/ | one Magic script per drawn block (bias, ota, ota2, follower, output_follower, and passives for C1, C2 and R1) and the top (hosbiq.tcl), all with the kit's device generators. The blocks share their met4 pads, power straps and move to the origin through access.tcl |
 | benches/ | testbenches of the filter (ac, tone, noise, stability, startup, ota_supply, and fold_current for the crossings) and of each block (blocks/) |
 | hosbiq/ | the error budget, the raw-file reader and the measurements that turn waveforms into figures |
 | signoff/ | the configurations (hosbiq.toml for the rows, hosbiq_layout.toml for the drawing), the locked limits and the pending list |
