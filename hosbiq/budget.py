@@ -2,8 +2,9 @@
 
 The passive part comes from the kit's own equations for the chosen units (res_high_po and cap_mim_m3_1 in the
 SKY130 device models, continuous section). The drawn unit is the fixed-width sky130_fd_pr__res_high_po_2p85, which
-the kit's combined models define as the scalable res_high_po at W = 2.85 um, so the same equations hold. The bias mismatch comes from the kit's matching constants. The other
-lines are allowances that block benches must hold. Lines add linearly against the window of 28 to 52 MHz.
+the kit's combined models define as the scalable res_high_po at W = 2.85 um, so the same equations hold. The bias
+mismatch comes from the kit's matching constants. The other lines are allowances that block benches must hold.
+Lines add linearly against the window of 28 to 52 MHz.
 """
 import dataclasses
 import math
