@@ -101,8 +101,10 @@ in the tone at every corner. Its misses are listed there and in signoff/pending.
 ## Getting started
 
 Required tools: `signoff` (the project's sign-off command), ngspice, xschem, Magic, netgen, KLayout (with its
-Python module for the layout plot), make, python3 and the sky130A PDK under `$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Today's runs end in SIGNOFF OPEN
-because rows are still on the pending list (`signoff/pending`).
+Python module for the layout plot), make, python3 and the sky130A PDK under `$PDK_ROOT`. Only a `signoff run`
+whose last line is `SIGNOFF PASS` is signed off. In run B, signoff/hosbiq_layout.toml ends in SIGNOFF PASS and
+signoff/hosbiq.toml in SIGNOFF OPEN, because the model and its row are still on the pending list
+(`signoff/pending`).
 
 On a fresh machine these two commands do all the set-up they need (a Python environment in build/venv):
 
