@@ -2,7 +2,7 @@
 
 CELLS := bias ota ota2 follower output_follower
 BLOCKS := bias ota ota2 follower output_follower passives
-PDK_ROOT ?= /opt/pdk
+export PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VENV := build/venv
