@@ -61,7 +61,7 @@ build/layout/hosbiq.gds: layout/hosbiq.tcl $(BLOCKS:%=build/layout/%.gds)
 
 # the filter at typical: every bench once, figures printed
 typical: setup netlist layout
-	for bench in ac tone noise stability startup ota_supply; do \
+	for bench in ac tone noise stability startup ota_supply model; do \
 	  signoff sim signoff/hosbiq.toml $$bench --corner tt || exit 1; done
 
 budget: setup

@@ -150,3 +150,24 @@ The layout fault opened the array's nets
 Drawing R1's units at twice their length grows the array cell downwards, so its port pads moved 4.6 um up from the
 cell's corner and the top's straps missed them. The fault patch now moves the top's pad table with them, so the
 only difference that LVS sees is R1's length.
+
+A model of a few numbers a block put f0 7% low
+---------------------------------------------
+The first model described each OTA by its low-frequency Gm and its phase at f0 as a delay, and each follower by its
+gain and one pole. At tt it gave 34.6 MHz against 37.5 MHz for the extracted filter. The blocks were not wrong: in
+a schematic run of the filter at tt, the ratios z2/w1, z1/(in - out) and the followers' gains in the circuit match
+those of the block benches within 0.5% up to 100 MHz. The loss was in the reduction, because OTA2's Gm rises 2% by
+f0 and 10% by 100 MHz (the degeneration's source capacitance) and follower 1's gain rises above one near 100 MHz.
+The model now uses the complex responses that the benches measure, from 1 kHz to 1 GHz, and the few numbers are
+printed for reading only. With the schematic's parts it gives 40.33 MHz and Q 0.687 against 40.17 MHz and 0.687
+for the schematic filter at tt, and with the extracted wiring 36.82 MHz against 37.51 MHz.
+
+The model's THD is 8 dB better than the transistors'
+---------------------------------------------------
+At tt the extracted tone bench gives -47.5 dB, almost all of it the second harmonic, and the model -55.8 dB. The
+OTA bench drives each OTA at its + input with the other held, as OTA2 sits in the filter, and there OTA2's second
+harmonic (0.34 uA at 95 mV) agrees with what the schematic filter shows. OTA1 in the filter has both inputs
+swinging together with a small difference between them, and in a schematic run at tt it puts about 0.12 uA of
+second harmonic into Z1, which reaches the output as strongly as OTA2's. A common-mode tone alone gives it
+almost none, so the product is of the common mode with the difference. The model has no such term yet; the gap
+stays listed.
