@@ -152,3 +152,10 @@ whose figures are in doc/crossings.md.
      - Every resistor of the leaves and the top is the fixed-width unit. In the kit's combined models it is the
        scalable model at W = 2.85 um, so f0 did not move (667.17 Ohm for the unit at tt either way).
      - LVS in run B; tests/test_budget.py::test_fixed_width_unit_in_ngspice.
+   * - 19
+     - A model that gives each OTA one Gm and one excess phase, and each follower one pole, put f0 7% low at tt
+       against the extracted filter, beyond the model_f0 row's reach on a bad corner.
+     - serious
+     - The model takes the complex responses that its block benches measure from 1 kHz to 1 GHz, since OTA2's Gm
+       rises 10% by 100 MHz. The few numbers are printed only.
+     - The ``model`` bench at every corner (model_f0); tests/test_model.py. Single-corner runs: 1.4% to 2.0%.

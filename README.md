@@ -48,7 +48,7 @@ follower phase margin, the OTA supply row and the block benches load the blocks 
 | bias settled after a supply ramp (10 ns, 1 us, 100 us) | 5 us or less | 2.68 us | slow_cold, 10 ns ramp | extracted | met |
 | supply current at tt | 3.4 mA or less | 2.18 mA | tt | extracted | met |
 | rejection at 200 MHz (stretch) | 20 dB or more | 20.8 dB | slow_hot_low_rc | extracted | met |
-| model f0 against the extracted filter | 5% or less | none | | | pending: no model yet |
+| model f0 against the extracted filter (run C) | 5% or less | 3.25% | slow_hot_low_rc | model against extracted | met |
 | headroom, input at 0.80 and 1.00 V (project row) | 50 mV or more | 69.3 mV | slow_cold_low_rc | extracted | met |
 | OTA Gm change from 1.62 to 1.98 V (project row) | 0.4% or less | 0.40% (0.396) | slow_hot_low_rc | schematic | met |
 | f0 of the drawn filter (layout configuration) | 28 to 52 MHz | 29.00 / 49.26 MHz | slow_hot / fast_cold | extracted | met |
@@ -87,6 +87,31 @@ apart, 4.8% inside the window's 1.857. The supply line (0.4%) matches the OTA be
 doc/crossings.md holds every crossing of the specification's ranges (ss, ff, sf and fs, -40 and 95 C, 1.62 and
 1.98 V, R and C both low or both high), from `make crossings` on the extracted filter, and OTA2's least fold current
 in the tone at every corner. Its misses are listed there and in signoff/pending.
+
+### Model
+
+hosbiq/model.py describes the filter by its blocks: each OTA's Gm from either input and its output admittance,
+each follower's gain under its load with its input admittance and output impedance, C1, C2 and R1, and the wiring
+capacitance at Z1, Z2, W1 and out. The transfer function is H = Gm1' a1 Gm2 a2 / (Y1 Y2 + Gm1 a1 Gm2 a2), where
+Y1 and Y2 are the admittances at Z1 and Z2 and Gm1' is OTA1's transconductance from the input. The same
+transfers carry each block's input-referred noise and R1's noise to the output, and carry the OTAs' second- and
+third-order terms, measured in a 4 MHz tone, into the output spectrum.
+
+The `model` bench (hosbiq/blocks.py) simulates the blocks at each corner through signoff's header and netlist: the
+OTAs with their outputs held at the common mode, the followers under the loads that they drive in the filter,
+and C1, C2 and R1 as the drawn filter holds them, with the wiring read from the extraction's capacitors. It then
+simulates the extracted filter's ac response itself and prints the model's f0 and Q beside the filter's, and
+f0_error_pct for the model_f0 row. The blocks enter as the complex responses that their benches measure, because
+OTA2's Gm rises with frequency and a model of a few numbers a block puts f0 7% low (doc/design_notes.rst).
+
+In run C (`.ci/run` in a fresh clone of the commit that brought the model) the model's f0 stood 1.42% to 3.25%
+from the extracted filter's over the seven corners (1.84% at tt: 36.82 against 37.51 MHz, Q 0.706 against 0.714).
+The other figures of the results table are those of run B, which run C repeated.
+
+The model's THD is not yet a record of the transistors: at tt it gives -55.8 dB against -47.5 dB from the
+extracted tone bench, because OTA1's second harmonic in the filter comes from its common mode and its
+difference together, which the OTA bench does not measure. The long records on the model, the model fault and
+the datasheet are not built yet and stand in signoff/pending.
 
 ## Ports
 
@@ -127,7 +152,7 @@ again from cells/.
 | spice/ | the top level (hosbiq.spice), hand-written: bias, two OTAs, two followers, C1, C2, R1 |
 | layout/ | one Magic script per drawn block (bias, ota, ota2, follower, output_follower, and passives for C1, C2 and R1) and the top (hosbiq.tcl), all with the kit's device generators. The blocks share their met4 pads, power straps and move to the origin through access.tcl |
 | benches/ | testbenches of the filter (ac, tone, noise, stability, startup, ota_supply, and fold_current for the crossings) and of each block (blocks/) |
-| hosbiq/ | the error budget, the raw-file reader and the measurements that turn waveforms into figures |
+| hosbiq/ | the error budget, the raw-file reader, the measurements that turn waveforms into figures, the model of the filter (model.py) and its block benches (blocks.py) |
 | signoff/ | the configurations (hosbiq.toml for the rows, hosbiq_layout.toml for the drawing), the locked limits and the pending list |
 | tests/ | pytest cases of the measurements and tools, and the planted faults |
 | doc/ | design notes, the design review table, the figures by corner and the plots |
