@@ -67,7 +67,7 @@ Vzl1 zl1 0 dc {vcm}
 
 # ac runs: the sources driven in each, and the vectors written
 RUNS = {
-    "forward": (("vp1", "vf1"), "i(vz1) v(w1) i(vf1) i(vzl2)"),
+    "forward": (("vp1", "vf1"), "i(vz1) v(w1) i(vf1)"),
     "loop": (("vn1", "vf2"), "i(vz1) v(out) i(vf2)"),
     "ota2": (("vp2", "iw1"), "i(vz2) v(w1)"),
     "outputs": (("vz1", "iw2"), "i(vz1) v(out)"),
@@ -82,9 +82,9 @@ NOISE_RUNS = {
 SOURCES = ("vp1", "vn1", "vp2", "vz1", "vz2", "vf1", "vf2", "iw1", "iw2", "vc1", "vc2", "vr1")
 
 
-def top_devices(netlist_text, top="hosbiq"):
-    """(name, nodes, model, sizes) of every subcircuit instance in the top cell."""
-    devices, inside = [], False
+def top_cell(netlist_text, top="hosbiq"):
+    """The words of each line inside the top cell's subcircuit."""
+    inside = False
     for line in logical_lines(netlist_text):
         words = line.split()
         if not words:
@@ -94,7 +94,15 @@ def top_devices(netlist_text, top="hosbiq"):
             inside = words[1].lower() == top
         elif keyword == ".ends":
             inside = False
-        elif inside and keyword.startswith("x"):
+        elif inside:
+            yield words
+
+
+def top_devices(netlist_text, top="hosbiq"):
+    """(name, nodes, model, sizes) of every subcircuit instance in the top cell."""
+    devices = []
+    for words in top_cell(netlist_text, top):
+        if words[0].lower().startswith("x"):
             plain = [word for word in words[1:] if "=" not in word]
             devices.append((words[0], [node.lower() for node in plain[:-1]], plain[-1],
                             " ".join(word for word in words if "=" in word)))
@@ -154,8 +162,6 @@ def block_deck(header, netlist, fixture, vcm):
 {fixture}
 .control
 set num_threads=1
-op
-write op.raw v(z1) v(z2) i(vz1) i(vz2) v(w1) v(out) v(f1) v(f2)
 {body}
 .endc
 .end
@@ -209,25 +215,14 @@ def wiring(netlist_text, top="hosbiq"):
     """Capacitance (F) at Z1, Z2, W1 and out from the capacitors of the top cell's netlist, with the parts between
     each Z and its own follower's output apart."""
     found = dict.fromkeys(NETS + tuple(BOOTSTRAPPED.values()), 0.0)
-    inside = False
-    for line in logical_lines(netlist_text):
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = words[1].lower() == top
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside or not keyword.startswith("c") or len(words) < 4:
+    for words in top_cell(netlist_text, top):
+        if not words[0].lower().startswith("c") or len(words) < 4:
             continue
         ends = (words[1].lower(), words[2].lower())
         try:
             value = float(words[3])
         except ValueError:
-            raise NetlistError(f"capacitor value not a plain number: {line.strip()}") from None
+            raise NetlistError(f"capacitor value not a plain number: {' '.join(words)}") from None
         pair = tuple(sorted(ends))
         for key, name in BOOTSTRAPPED.items():
             if pair == tuple(sorted(key)):
@@ -258,12 +253,12 @@ def tone_terms(plot, index):
     current = measure.harmonics(time, plot[f"i(vz{index})"].real, TONE_HZ, highest=3)
     if abs(drive) < TONE_V / 2:
         raise measure.MeasureError(f"the tone at OTA{index}'s input is {abs(drive):.3g} V, not {TONE_V:g} V")
-    return complex(2 * current[1] / drive ** 2), complex(4 * current[2] / drive ** 3), complex(current[0] / drive)
+    return complex(2 * current[1] / drive ** 2), complex(4 * current[2] / drive ** 3)
 
 
 def read_runs(folder):
     plots = {}
-    for name in list(RUNS) + list(NOISE_RUNS) + ["tone", "op"]:
+    for name in list(RUNS) + list(NOISE_RUNS) + ["tone"]:
         plots[name] = raw.read(folder / f"{name}.raw")[-1]
     return plots
 
@@ -290,7 +285,10 @@ def parameters(plots, vcm, temp_c, wires):
     yo2 = -vector("passives", "i(vz2)")
     yc1, yc2, yr1 = (-vector("passives", f"i(v{name})") for name in ("c1", "c2", "r1"))
 
-    low = {name: pick(hertz, values, LOW_HZ) for name, values in
+    def low_name(values):
+        return pick(hertz, values, LOW_HZ)
+
+    low = {name: low_name(values) for name, values in
            dict(gm1=gm1, gm1_forward=gm1_forward, gm2=gm2, a1=a1, a2=a2, r1=yr1).items()}
     for name in ("gm1", "gm1_forward", "gm2", "a1", "a2"):
         if low[name].real <= 0:
@@ -311,9 +309,6 @@ def parameters(plots, vcm, temp_c, wires):
             gm=abs(low_name(values)), delay=float(delay), go=low_name(output).real,
             co=pick(hertz, output, at).imag / (w * at), g2=g2, g3=g3, noise_hz=noise_hz, noise=noise_density,
             measured=model.Table(hertz, values), output=model.Table(hertz, output))
-
-    def low_name(values):
-        return pick(hertz, values, LOW_HZ)
 
     def follower(gain, admittance, impedance, noise):
         there = pick(hertz, gain, at)
@@ -362,9 +357,11 @@ def run(deck_name, text, folder):
 
 def summary(filter_model, extras, measured):
     """Figures to print, each marked by its source in its name."""
-    f0, q = filter_model.f0_q()
-    ideal_f0, ideal_q = filter_model.ideal_f0_q()
     p = filter_model
+    grid = model.ac_grid()
+    response = p.response(grid)
+    f0, q = measure.fit_biquad(grid, response)
+    ideal_f0, ideal_q = p.ideal_f0_q()
     figures = {
         "model_f0_mhz": f0 / 1e6,
         "model_q": q,
@@ -374,8 +371,8 @@ def summary(filter_model, extras, measured):
         "filter_q": measured[1],
         "f0_error_pct": abs(f0 / measured[0] - 1) * 100,
         "q_error_pct": abs(q / measured[1] - 1) * 100,
-        "model_peaking_db": measure.peaking_db(model.ac_grid(), p.response(model.ac_grid())),
-        "model_rejection_200m_db": measure.rejection_db(model.ac_grid(), p.response(model.ac_grid()), 200e6),
+        "model_peaking_db": measure.peaking_db(grid, response),
+        "model_rejection_200m_db": measure.rejection_db(grid, response, 200e6),
         "model_noise_uvrms": p.output_noise() * 1e6,
         "model_thd_db": p.thd_db(4e6, 0.1),
         "ota1_gm_ms": p.ota1.gm * 1e3,

@@ -20,7 +20,6 @@ from . import measure
 
 BOLTZMANN = 1.380649e-23
 SOURCE_OHM = 100.0
-LOAD_F = 1e-12
 
 
 class Table:
