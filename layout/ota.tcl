@@ -21,8 +21,9 @@ if {![info exists cell]} {
     }
     set tail_order   {n a b b a d a b b a c}
     set source_order {a b b a b a a p b b a b a a b}
+    # resistor unit: 4.6 um of res_high_po_2p85, the length of the bias cell's units that set the current
+    set res_length 4.6
 }
-set res_length 4.6
 
 # internal units are 5 nm
 proc iu {v} {expr {int(round($v * 200.0))}}

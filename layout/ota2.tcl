@@ -11,5 +11,7 @@ array set size {
 }
 set tail_order   {n a b b a a b d b a a b b a c}
 set source_order {a b b a a b b a b a a p b b a b a a b b a a b}
+# resistor unit: 4.6 um of res_high_po_2p85, the length of the bias cell's units that set the current
+set res_length 4.6
 
 source layout/ota.tcl

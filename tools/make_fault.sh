@@ -51,3 +51,12 @@ moved = re.sub(r'\\{([\\d.]+) ([\\d.]+)\\}', lambda m: '{%s %.3f}' % (m.group(1)
 open(path, 'w').write(text.replace(line, moved))
 EDIT" \
     layout/passives.tcl layout/hosbiq.tcl
+
+# the resistor row's height follows the unit, but no port of OTA2 moves with it, so the top stays as it is
+fault ota2_half_degeneration \
+"Deliberate test bug: OTA2's resistor unit is 2.3 um long instead of 4.6 um, in the schematic and in the
+drawing, so its source degeneration and its mirror's have half their resistance and OTA2's Gm rises. The
+f0 row on the extracted filter must catch it. Written by tools/make_fault.sh." \
+"sed -i '/^XR/ s/ L=4.6 / L=2.3 /' cells/ota2.spice &&
+ sed -i 's/^set res_length 4.6\$/set res_length 2.3/' layout/ota2.tcl" \
+    cells/ota2.spice layout/ota2.tcl
