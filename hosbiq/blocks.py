@@ -49,6 +49,23 @@ xidle1 vdd 0 vcm idle1 idle1 ib_af1 follower
 xidle2 vdd 0 vcm idle2 idle2 ib_af2 output_follower
 """
 
+# OTA1 sees in and out in the filter, so vc swings with the input while vd stays small. Two more copies, driven at
+# the - input alone and at both inputs together, separate its vd vc and vc^2 terms from the vd^2 term. They share
+# one more bias cell, the second copy on the output meant for OTA2 (sized as OTA1's), because a bias cell for each
+# costs 15 s a corner. The follower outputs of that cell sink into the common mode.
+COPIES = """
+* OTA1 copies for its common-mode terms
+xbias_c vdd 0 ib_c1 ib_c2 ib_cf1 ib_cf2 bias
+Vn3 n3 0 dc {vcm} ac 0 {tone}
+xota3 vdd 0 vcm n3 z3 ib_c1 ota
+Vz3 z3 0 dc {vcm} ac 0
+Vc4 c4 0 dc {vcm} ac 0 {tone}
+xota4 vdd 0 c4 c4 z4 ib_c2 ota
+Vz4 z4 0 dc {vcm} ac 0
+Vspare1 ib_cf1 0 dc {vcm}
+Vspare2 ib_cf2 0 dc {vcm}
+"""
+
 FOLLOWERS = """
 * followers under their loads
 xbias_b vdd 0 ib_b1 ib_b2 ib_bf1 ib_bf2 bias
@@ -174,11 +191,13 @@ def fixture(vcm, passives, tone=""):
 
 
 def tone_deck(header, netlist, vcm):
-    """Both OTAs driven by a tone with their outputs held, for their second- and third-order terms."""
+    """Both OTAs driven by a tone with their outputs held, for their second- and third-order terms, and OTA1's
+    copies for its common-mode terms."""
     periods = 12
     stop = periods / TONE_HZ
-    ota_fixture = SUPPLIES.format(vdd="{vdd}", vcm="{vcm}") + OTAS.format(
-        vcm=vcm, sense=SENSE_OHM, tone=f"sin({vcm} {TONE_V} {TONE_HZ:g})")
+    tone = f"sin({vcm} {TONE_V} {TONE_HZ:g})"
+    ota_fixture = (SUPPLIES.format(vdd="{vdd}", vcm="{vcm}") + OTAS.format(vcm=vcm, sense=SENSE_OHM, tone=tone)
+                   + COPIES.format(vcm=vcm, tone=tone))
     return f"""* hosbiq OTAs in a {TONE_HZ / 1e6:g} MHz tone
 .include "{header}"
 .include "{netlist}"
@@ -186,7 +205,7 @@ def tone_deck(header, netlist, vcm):
 .control
 set num_threads=1
 tran 0.25n {stop:g} 0 0.25n
-write tone.raw v(p1) i(vz1) v(p2) i(vz2)
+write tone.raw v(p1) i(vz1) v(p2) i(vz2) v(n3) i(vz3) v(c4) i(vz4)
 .endc
 .end
 """
@@ -245,15 +264,28 @@ def pick(frequency, values, at):
     return complex(np.interp(np.log(at), x, values.real) + 1j * np.interp(np.log(at), x, values.imag))
 
 
-def tone_terms(plot, index):
+def tone_terms(plot, drive_name, current_name):
     """Complex second- and third-order terms of an OTA at the tone: the harmonics of its output current are
-    g2 V^2 / 2 and g3 V^3 / 4 for an input V at the fundamental."""
+    g2 V^2 / 2 and g3 V^3 / 4 for a drive V at the fundamental."""
     time = plot.scale.real
-    drive = measure.harmonics(time, plot[f"v(p{index})"].real, TONE_HZ, highest=3)[0]
-    current = measure.harmonics(time, plot[f"i(vz{index})"].real, TONE_HZ, highest=3)
+    drive = measure.harmonics(time, plot[drive_name].real, TONE_HZ, highest=3)[0]
+    current = measure.harmonics(time, plot[current_name].real, TONE_HZ, highest=3)
     if abs(drive) < TONE_V / 2:
-        raise measure.MeasureError(f"the tone at OTA{index}'s input is {abs(drive):.3g} V, not {TONE_V:g} V")
+        raise measure.MeasureError(f"the tone at {drive_name} is {abs(drive):.3g} V, not {TONE_V:g} V")
     return complex(2 * current[1] / drive ** 2), complex(4 * current[2] / drive ** 3)
+
+
+def ota1_terms(plot):
+    """OTA1's g2, gx, gc2 and g3 from its three drives.
+
+    With i = g2 vd^2 + gx vd vc + gc2 vc^2, the + input alone gives g2 + gx/2 + gc2/4, the - input alone
+    g2 - gx/2 + gc2/4, and both inputs together gc2. The third-order terms of the common mode are small in the
+    filter, so g3 stays that of the + input alone.
+    """
+    plus, g3 = tone_terms(plot, "v(p1)", "i(vz1)")
+    minus, _ = tone_terms(plot, "v(n3)", "i(vz3)")
+    gc2, _ = tone_terms(plot, "v(c4)", "i(vz4)")
+    return dict(g2=(plus + minus) / 2 - gc2 / 4, gx=plus - minus, gc2=gc2, g3=g3)
 
 
 def read_runs(folder):
@@ -301,14 +333,14 @@ def parameters(plots, vcm, temp_c, wires):
     estimate = np.sqrt(low["gm1"].real * low["gm2"].real * low["a1"].real * low["a2"].real / (c1 * c2)) / w
     at = float(estimate)
 
-    def ota(values, output, g2=0.0, g3=0.0, noise=None):
+    def ota(values, output, terms, noise=None):
         there = pick(hertz, values, at)
         delay = -np.angle(there) / (w * at)
         noise_hz, noise_density = noise if noise is not None else ((), ())
         return model.Transconductor(
             gm=abs(low_name(values)), delay=float(delay), go=low_name(output).real,
-            co=pick(hertz, output, at).imag / (w * at), g2=g2, g3=g3, noise_hz=noise_hz, noise=noise_density,
-            measured=model.Table(hertz, values), output=model.Table(hertz, output))
+            co=pick(hertz, output, at).imag / (w * at), noise_hz=noise_hz, noise=noise_density,
+            measured=model.Table(hertz, values), output=model.Table(hertz, output), **terms)
 
     def follower(gain, admittance, impedance, noise):
         there = pick(hertz, gain, at)
@@ -324,10 +356,12 @@ def parameters(plots, vcm, temp_c, wires):
         plot = plots[name]
         return plot.scale.real, np.abs(plot["inoise_spectrum"])
 
-    terms = {index: tone_terms(plots["tone"], index) for index in (1, 2)}
-    ota1 = ota(gm1, yo1, terms[1][0], terms[1][1])
-    ota1_forward = ota(gm1_forward, yo1, terms[1][0], terms[1][1], noise("noise_ota1"))
-    ota2 = ota(gm2, yo2, terms[2][0], terms[2][1], noise("noise_ota2"))
+    # OTA2's - input is on the common mode in the filter as on its bench, so its terms stay lumped on vd
+    terms1 = ota1_terms(plots["tone"])
+    g2, g3 = tone_terms(plots["tone"], "v(p2)", "i(vz2)")
+    ota1 = ota(gm1, yo1, terms1)
+    ota1_forward = ota(gm1_forward, yo1, terms1, noise("noise_ota1"))
+    ota2 = ota(gm2, yo2, dict(g2=g2, g3=g3), noise("noise_ota2"))
     filter_model = model.Filter(
         ota1=ota1, ota1_forward=ota1_forward, ota2=ota2,
         follower1=follower(a1, yin1, zo1, noise("noise_follower1")),
@@ -386,6 +420,8 @@ def summary(filter_model, extras, measured):
         "ota2_co_ff": p.ota2.co * 1e15,
         "ota1_g2_ma_per_v2": abs(p.ota1.g2) * 1e3,
         "ota2_g2_ma_per_v2": abs(p.ota2.g2) * 1e3,
+        "ota1_gx_ma_per_v2": abs(p.ota1.gx) * 1e3,
+        "ota1_gc2_ma_per_v2": abs(p.ota1.gc2) * 1e3,
         "ota1_g3_ma_per_v3": abs(p.ota1.g3) * 1e3,
         "ota2_g3_ma_per_v3": abs(p.ota2.g3) * 1e3,
         "ota1_noise_nv": float(model.density(p.ota1_forward, 1e6)[0]) * 1e9,

@@ -40,18 +40,25 @@ class Table:
 
 @dataclasses.dataclass
 class Transconductor:
-    """One OTA: Gm = gm exp(-s delay) with go + s co at its output, or the responses that its bench measured."""
+    """One OTA: Gm = gm exp(-s delay) with go + s co at its output, or the responses that its bench measured.
+
+    Its distortion is a current g2 vd^2 + gx vd vc + gc2 vc^2 + g3 vd^3, for vd = v+ - v- and vc the mean of the
+    inputs less the common mode.
+    """
 
     gm: float
     delay: float = 0.0
     go: float = 0.0
     co: float = 0.0
-    g2: complex = 0.0  # A/V^2, at the tone where it was measured
-    g3: complex = 0.0  # A/V^3
+    g2: complex = 0.0  # A/V^2 on vd^2, at the tone where it was measured
+    g3: complex = 0.0  # A/V^3 on vd^3
     noise_hz: tuple = ()  # input-referred density (V/rtHz) against frequency
     noise: tuple = ()
     measured: Table = None  # Gm
     output: Table = None  # admittance at the output
+    # the common-mode terms come last, so that older positional calls still fit
+    gx: complex = 0.0  # A/V^2 on vd vc
+    gc2: complex = 0.0  # A/V^2 on vc^2
 
     def transconductance(self, frequency):
         if self.measured is not None:
@@ -62,6 +69,13 @@ class Transconductor:
         if self.output is not None:
             return self.output(frequency)
         return self.go + 2j * np.pi * np.asarray(frequency) * self.co
+
+    def distortion(self, plus, minus):
+        """Spectrum (rfft) of the current of the second- and third-order terms, for the inputs in time."""
+        vd = plus - minus
+        vc = (plus + minus) / 2
+        return (self.g2 * np.fft.rfft(vd ** 2) + self.gx * np.fft.rfft(vd * vc) + self.gc2 * np.fft.rfft(vc ** 2)
+                + self.g3 * np.fft.rfft(vd ** 3))
 
 
 @dataclasses.dataclass
@@ -200,9 +214,10 @@ class Filter:
         """Output spectrum (complex peak amplitude per bin of an rfft of `points` samples at `rate`) for input
         tones [(Hz, peak V)], each moved to its nearest bin.
 
-        Each OTA's input is found from the linear response, its terms g2 v^2 + g3 v^3 are applied in time (each
+        Each OTA's two inputs are found from the linear response, its distortion terms are applied in time (each
         coefficient complex, so a product keeps the phase lag measured at the tone), and the currents so made
-        are carried to the output. This is one pass: products of products are left out.
+        are carried to the output. This is one pass: products of products are left out. OTA1's inputs are in
+        and out, so its vd is small in the passband while vc swings with the input.
         """
         bins = np.arange(points // 2 + 1)
         frequency = bins * rate / points
@@ -216,16 +231,15 @@ class Filter:
         with np.errstate(divide="ignore", invalid="ignore"):
             p = self.paths(frequency)
             output = grid * self.response(frequency)
-            drive = {
-                "z1": grid - output,
-                "z2": p["a1"] * (p["gm1_forward"] * grid - p["gm1"] * output) / p["y1"],
-            }
+            w1 = p["a1"] * (p["gm1_forward"] * grid - p["gm1"] * output) / p["y1"]
             transfers = self.transfers(frequency)
         output[0] = 0
+        w1[0] = 0
+        inputs = {"z1": (grid, output), "z2": (w1, np.zeros_like(w1))}
+
         for node, ota in (("z1", self.ota1), ("z2", self.ota2)):
-            drive[node][0] = 0
-            voltage = np.fft.irfft(drive[node] * points / 2, points)
-            current = ota.g2 * np.fft.rfft(voltage ** 2) + ota.g3 * np.fft.rfft(voltage ** 3)
+            plus, minus = (np.fft.irfft(phasors * points / 2, points) for phasors in inputs[node])
+            current = ota.distortion(plus, minus)
             products = transfers[node] * current * 2 / points
             products[0] = 0
             output = output + products

@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -89,6 +91,72 @@ def test_third_order_intermodulation_of_two_tones():
     assert abs(output[37]) == pytest.approx(expected, rel=1e-3)
 
 
+def ota1_inputs(filter_model, tone, amplitude):
+    """OTA1's vd and vc at the tone, from in and out."""
+    out = amplitude * filter_model.response(np.array([tone]))[0]
+    return amplitude - out, (amplitude + out) / 2
+
+
+def test_cross_term_of_ota1_follows_the_hand_formula():
+    gx = 1.2e-4 + 4e-5j
+    tone, amplitude = 4e6, 0.1
+    filter_model = ideal(ota1=model.Transconductor(GM1, gx=gx))
+    output = filter_model.spectrum([(tone, amplitude)], 256, tone * 256 / 8)[1]
+    vd, vc = ota1_inputs(filter_model, tone, amplitude)
+    expected = filter_model.transfers(np.array([2 * tone]))["z1"][0] * gx * vd * vc / 2
+    assert output[16] == pytest.approx(expected, rel=1e-6)
+    # the hand formula with vd and vc swapped in sign or scale must not pass
+    assert output[16] != pytest.approx(-expected, rel=1e-2)
+    assert output[16] != pytest.approx(2 * expected, rel=1e-2)
+    assert abs(vc) > 5 * abs(vd)
+
+
+def test_common_mode_term_of_ota1_follows_the_hand_formula():
+    gc2 = -2e-6 + 1.6e-6j
+    tone, amplitude = 4e6, 0.1
+    filter_model = ideal(ota1=model.Transconductor(GM1, gc2=gc2))
+    output = filter_model.spectrum([(tone, amplitude)], 256, tone * 256 / 8)[1]
+    _, vc = ota1_inputs(filter_model, tone, amplitude)
+    expected = filter_model.transfers(np.array([2 * tone]))["z1"][0] * gc2 * vc ** 2 / 2
+    assert output[16] == pytest.approx(expected, rel=1e-6)
+
+
+def test_terms_of_ota2_lump_as_its_bench_drives_it():
+    # OTA2's - input is on the common mode, so vc = vd / 2 and only g2 + gx/2 + gc2/4 counts
+    tone, amplitude = 4e6, 0.1
+    lumped = ideal(ota2=model.Transconductor(GM2, g2=7e-5))
+    split = ideal(ota2=model.Transconductor(GM2, g2=1e-5, gx=1e-4, gc2=4e-5))
+    expected = lumped.spectrum([(tone, amplitude)], 256, tone * 256 / 8)[1]
+    assert split.spectrum([(tone, amplitude)], 256, tone * 256 / 8)[1] == pytest.approx(expected, rel=1e-9)
+
+
+def tone_plot(g2, gx, gc2, g3):
+    """A tone run of OTA1 and its two copies, made from known terms."""
+    time = np.linspace(0, 12 / blocks.TONE_HZ, 60001)
+    tone = blocks.TONE_V * np.sin(2 * np.pi * blocks.TONE_HZ * time)
+    columns = [time]
+    for plus, minus in ((tone, 0 * tone), (0 * tone, tone), (tone, tone)):
+        vd, vc = plus - minus, (plus + minus) / 2
+        columns += [0.9 + tone, g2 * vd ** 2 + gx * vd * vc + gc2 * vc ** 2 + g3 * vd ** 3]
+    names = ["time", "v(p1)", "i(vz1)", "v(n3)", "i(vz3)", "v(c4)", "i(vz4)"]
+    return raw.Plot("Transient Analysis", "real", names, np.column_stack(columns))
+
+
+def test_ota1_terms_are_separated_from_its_three_drives():
+    known = dict(g2=5e-6, gx=1.2e-4, gc2=-9e-7, g3=-9e-4)
+    found = blocks.ota1_terms(tone_plot(**known))
+    for name, value in known.items():
+        assert found[name] == pytest.approx(value, rel=1e-3, abs=1e-9), name
+
+
+def test_a_tone_run_without_the_copies_fails():
+    plot = tone_plot(5e-6, 1.2e-4, -9e-7, -9e-4)
+    plot.variables = plot.variables[:3]
+    plot.data = plot.data[:, :3]
+    with pytest.raises(raw.RawError):
+        blocks.ota1_terms(plot)
+
+
 def test_a_tone_off_the_grid_is_refused():
     with pytest.raises(ValueError):
         ideal().spectrum([(1e9, 0.1)], 256, 1e8)
@@ -108,6 +176,21 @@ def test_saved_model_loads_the_same(tmp_path):
     grid = model.ac_grid()
     assert again.response(grid) == pytest.approx(filter_model.response(grid))
     assert again.ota2.g2 == filter_model.ota2.g2
+
+
+def test_saved_model_keeps_the_cross_terms_and_an_older_one_loads_without_them(tmp_path):
+    filter_model = ideal(ota1=model.Transconductor(GM1, g2=5e-6, gx=1.2e-4 + 4e-5j, gc2=-9e-7 + 1.6e-6j))
+    blocks.save(filter_model, tmp_path / "model.json")
+    again = blocks.load(tmp_path / "model.json")
+    assert (again.ota1.gx, again.ota1.gc2) == (filter_model.ota1.gx, filter_model.ota1.gc2)
+
+    data = json.loads((tmp_path / "model.json").read_text())
+    for name in ("gx", "gc2"):
+        del data["ota1"][name]
+    (tmp_path / "older.json").write_text(json.dumps(data))
+    older = blocks.load(tmp_path / "older.json")
+    assert (older.ota1.gx, older.ota1.gc2) == (0.0, 0.0)
+    assert older.thd_db(4e6, 0.1) < again.thd_db(4e6, 0.1)
 
 
 TOP = """.subckt hosbiq vdd vss vcm in out
