@@ -162,12 +162,22 @@ The model now uses the complex responses that the benches measure, from 1 kHz to
 printed for reading only. With the schematic's parts it gives 40.33 MHz and Q 0.687 against 40.17 MHz and 0.687
 for the schematic filter at tt, and with the extracted wiring 36.82 MHz against 37.51 MHz.
 
-The model's THD is 8 dB better than the transistors'
----------------------------------------------------
-At tt the extracted tone bench gives -47.5 dB, almost all of it the second harmonic, and the model -55.8 dB. The
-OTA bench drives each OTA at its + input with the other held, as OTA2 sits in the filter, and there OTA2's second
-harmonic (0.34 uA at 95 mV) agrees with what the schematic filter shows. OTA1 in the filter has both inputs
-swinging together with a small difference between them, and in a schematic run at tt it puts about 0.12 uA of
-second harmonic into Z1, which reaches the output as strongly as OTA2's. A common-mode tone alone gives it
-almost none, so the product is of the common mode with the difference. The model has no such term yet; the gap
-stays listed.
+The model's THD was 8 dB better than the transistors'
+-----------------------------------------------------
+At tt the extracted tone bench gives -47.5 dB, almost all of it the second harmonic, and the first model gave
+-55.8 dB. The OTA bench drove each OTA at its + input with the other held, as OTA2 sits in the filter, and there
+OTA2's second harmonic (0.34 uA at 95 mV) agrees with what the schematic filter shows. OTA1 in the filter has both
+inputs swinging together (vc about 99 mV) with a small difference between them (vd about 18 mV), and in a schematic
+run at tt it puts about 0.12 uA of second harmonic into Z1, which reaches the output as strongly as OTA2's.
+
+The harmonic is a cross term gx vd vc. The tone bench now drives two more copies of OTA1, one at its - input alone
+and one at both inputs together, which separates g2 (0.0053 mA/V^2 at tt), gx (0.122 + 0.042j mA/V^2) and gc2
+(0.0018 mA/V^2). They predict 0.122 uA in the filter, and the model's THD at tt moves to -49.5 dB (-44.6 dB at
+slow_cold against -42.9 dB, -50.6 dB at fast_cold against -48.7 dB). The single-input bench had folded gx into
+g2 and applied it to vd alone, which gave 0.011 uA.
+
+About 2 dB stays open. Scratch runs at tt point at the extracted capacitance on the OTAs' internal nodes, which
+the schematic blocks do not carry: copied onto the OTAs it raised OTA1's gx by 14% and OTA2's g2 by 11%, and the
+model to -48.5 dB. Z2 swinging with OTA2's input adds 9% to its g2. The third harmonic is 23% low even against
+the schematic filter and has not been traced. These are not in the bench, because annotating the leaf blocks
+from the top cell would move f0 as well.
