@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup schematics netlist layout typical budget plots crossings test pytest signoff clean
+.PHONY: all setup schematics netlist layout typical budget plots crossings records datasheet test pytest signoff clean
 
 all: netlist layout
 
@@ -71,11 +71,21 @@ budget: setup
 crossings: setup netlist
 	$(PYTHON) tools/crossings.py
 
+# the model's long records at tt beside the extracted filter's runs, with their plots, outside CI
+records: setup netlist layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[plot]'
+	$(PYTHON) tools/records.py
+
 # plots for the README, from the raw files of the last whole signoff run and the built layout (KLayout's module)
 plots: setup layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[plot]'
 	$(PYTHON) tools/plots.py
 	$${PYTHON_EXE:-python3} tools/layout_plot.py
+
+# the datasheet from the last whole signoff run of both configurations; RUN names that run in the text
+datasheet: setup
+	@test -n "$(RUN)" || { echo "name the run, e.g. make datasheet RUN='run D'"; exit 1; }
+	$(PYTHON) tools/datasheet.py --name "$(RUN)"
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
