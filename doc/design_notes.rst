@@ -181,3 +181,12 @@ the schematic blocks do not carry: copied onto the OTAs it raised OTA1's gx by 1
 model to -48.5 dB. Z2 swinging with OTA2's input adds 9% to its g2. The third harmonic is 23% low even against
 the schematic filter and has not been traced. These are not in the bench, because annotating the leaf blocks
 from the top cell would move f0 as well.
+
+The model's group delay ripples between its table points
+--------------------------------------------------------
+The block responses enter the model as tables of 40 points a decade, interpolated in their real and imaginary
+parts on a log axis. The phase so made bends at each table point, and its derivative on a grid much denser than
+the tables ripples by about 0.46 ns peak to peak (6% of 7.5 ns) from 1 to 20 MHz. ``make records`` takes the
+model's group delay on the ac bench's own grid of 50 points a decade, where the ripple is a few hundredths of a
+nanosecond, and it is within 0.6% of the extracted filter's from 1 to 20 MHz. Above f0 the model falls low (17%
+at 100 MHz), as its noise density does (6% at 200 MHz).

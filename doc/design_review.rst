@@ -95,8 +95,12 @@ whose figures are in doc/crossings.md.
    * - 11
      - Neither circuit fault moves a figure of the model.
      - minor
-     - The second circuit fault (OTA2's degeneration at half its length) comes with the model.
-     - Not built yet: the model and its fault are on the pending list.
+     - The second circuit fault comes with the model: OTA2's resistor unit at 2.3 um instead of 4.6 um, in the
+       schematic and the drawing, which halves its degeneration.
+     - Fault ota2_half_degeneration, caught by the f0 row. Single-corner runs on the patched copy: the model's f0
+       and Q move from 36.82 MHz and 0.706 to 40.74 MHz and 0.915 at tt, and from 48.30 MHz and 0.747 to
+       53.32 MHz and 0.981 at fast_cold, where the extracted filter's 30 samples span 53.19 to 54.30 MHz (peaking
+       1.37 dB).
    * - 12
      - An offset between the input common mode and vcm lands on OTA2's input.
      - minor
@@ -159,3 +163,12 @@ whose figures are in doc/crossings.md.
      - The model takes the complex responses that its block benches measure from 1 kHz to 1 GHz, since OTA2's Gm
        rises 10% by 100 MHz. The few numbers are printed only.
      - The ``model`` bench at every corner (model_f0); tests/test_model.py. Single-corner runs: 1.4% to 2.0%.
+   * - 20
+     - The model's THD was 8 dB better than the extracted filter's, because OTA1's bench drove one input while in
+       the filter both inputs swing together.
+     - minor
+     - The tone bench drives two more copies of OTA1 (the - input alone, both inputs together) and the model
+       applies OTA1's cross term of its common mode with its difference. About 2 dB stays open (pending
+       model_thd).
+     - tests/test_model.py; ``make records`` (doc/records.md): THD -49.5 dB from the model against -47.5 dB
+       extracted at tt, IM3 within 1.0 dB.
