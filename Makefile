@@ -82,10 +82,11 @@ plots: setup layout
 	$(PYTHON) tools/plots.py
 	$${PYTHON_EXE:-python3} tools/layout_plot.py
 
-# the datasheet from the last whole signoff run of both configurations; RUN names that run in the text
+# the datasheet from the last whole signoff run of both configurations; RUN names that run in the text and
+# RUN_COMMIT its commit
 datasheet: setup
 	@test -n "$(RUN)" || { echo "name the run, e.g. make datasheet RUN='run D'"; exit 1; }
-	$(PYTHON) tools/datasheet.py --name "$(RUN)"
+	$(PYTHON) tools/datasheet.py --name "$(RUN)" --commit "$(or $(RUN_COMMIT),HEAD)"
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -139,7 +139,7 @@ diffusion on the tail and their gates on vss, so they showed up as an extra lvt 
 the OTAs' pair dummies sit wholly on vss and stay.
 
 The MIM array's extraction lowered f0 by 5 to 6%
------------------------------------------------
+------------------------------------------------
 On the first extraction f0 was 27.2 MHz at slow_hot and Q at tt 0.746. Magic adds the met4 top plate's
 capacitance to the met3 sheet, about 40 fF a unit, and the routing added its own. C1:C2 went from 11:4 to 3:1,
 which brings Q to 0.714 at tt, and the unit side from 15.1 to 20.45 um centres f0 at 38.1 MHz between slow_hot
@@ -152,7 +152,7 @@ cell's corner and the top's straps missed them. The fault patch now moves the to
 only difference that LVS sees is R1's length.
 
 A model of a few numbers a block put f0 7% low
----------------------------------------------
+----------------------------------------------
 The first model described each OTA by its low-frequency Gm and its phase at f0 as a delay, and each follower by its
 gain and one pole. At tt it gave 34.6 MHz against 37.5 MHz for the extracted filter. The blocks were not wrong: in
 a schematic run of the filter at tt, the ratios z2/w1, z1/(in - out) and the followers' gains in the circuit match

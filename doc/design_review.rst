@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work, and a second reading of the plan and the specification added two cases
 (13 and 14). A review of the first whole run on the schematic added four more (15 to 18). Each row gives the
 failing case, its severity, what the design does about it and the run or test that covers it. Figures name their
-run: "run B" is ``signoff run signoff/hosbiq.toml`` and ``signoff run signoff/hosbiq_layout.toml`` on this commit,
-on the drawn filter's extraction, whose figures by corner are in doc/results.md; "crossings" is ``make crossings``,
-whose figures are in doc/crossings.md.
+run: "run B" is ``signoff run signoff/hosbiq.toml`` and ``signoff run signoff/hosbiq_layout.toml`` on the drawn
+filter's extraction, before the model was added, whose figures by corner are in doc/results.md; "crossings" is ``make crossings``,
+whose figures are in doc/crossings.md. Run D, ``make test`` on commit cc419b6 with the model, its fault and the
+long records in place, repeated every figure of run B and ended in SIGNOFF PASS for both configurations.
 
 .. list-table::
    :header-rows: 1
@@ -147,8 +148,9 @@ whose figures are in doc/crossings.md.
      - minor
      - The budget now uses the fixed-width unit, both OTAs' F and the drawn MIM unit, and gives -0.37%. Its k drift,
        tracking and parasitics lines are pessimistic: the transistors narrow the spread rather than widen it.
-     - ``make budget``; README, error budget. Run B: f0 means at slow_cold_low_rc and slow_hot 1.726 apart against
-       the passives' 1.792; the 30-sample extremes 1.768 apart, 4.8% inside the window.
+     - ``make budget``; the datasheet's error budget, which splits the model's f0 by the budget's lines. Run D: the
+       passives 1.792 apart between slow_cold_low_rc and slow_hot as in the budget, Gm R1 narrowing the spread by
+       1.9% and the wiring by 2.2%; the 30-sample extremes 1.768 apart, 5.0% inside the window.
    * - 18
      - Magic draws res_high_po only at fixed widths and extracts sky130_fd_pr__res_high_po_2p85, which LVS treats as
        another device than the scalable res_high_po.

@@ -27,13 +27,18 @@ and 1.7 times its fold current for linearity, so Gm2 R1 is about 1.06 and the ra
 the unit side were chosen on the extracted filter: Q is 0.71 at tt, and f0 at tt is 37.5 MHz, which puts the
 geometric middle of the slow_hot and slow_cold_low_rc ends at 38.1 MHz, the middle of the window of 28 to 52 MHz.
 
+The datasheet is doc/datasheet.rst: ports, operating conditions, every figure by corner with its source, the
+curves, and the close against the error budget.
+
 ## Results
 
-The figures come from run B, `signoff run signoff/hosbiq.toml` and `signoff run signoff/hosbiq_layout.toml` on
-this commit. The filter is simulated from its drawn layout's capacitance-only extraction (source "extracted"); the
-follower phase margin, the OTA supply row and the block benches load the blocks alone, from their schematics
-(source "schematic"). Corners are the five locked ones plus slow_hot_low_rc and fast_hot_low_rc (ss and ff,
-1.62 V, 95 C, R and C low), which the project adds. The worst corner is named; doc/results.md gives every corner.
+The figures come from run D, `make test` on commit cc419b6: `signoff run signoff/hosbiq.toml` and
+`signoff run signoff/hosbiq_layout.toml`, both ending in SIGNOFF PASS, and every figure equal to run B's. The
+filter is simulated from its drawn layout's capacitance-only extraction (source "extracted"); the follower phase
+margin, the OTA supply row and the block benches load the blocks alone, from their schematics (source
+"schematic"). Corners are the five locked ones plus slow_hot_low_rc and fast_hot_low_rc (ss and ff, 1.62 V, 95 C,
+R and C low), which the project adds. The worst corner is named; doc/datasheet.rst and doc/results.md give every
+corner.
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
@@ -48,7 +53,7 @@ follower phase margin, the OTA supply row and the block benches load the blocks 
 | bias settled after a supply ramp (10 ns, 1 us, 100 us) | 5 us or less | 2.68 us | slow_cold, 10 ns ramp | extracted | met |
 | supply current at tt | 3.4 mA or less | 2.18 mA | tt | extracted | met |
 | rejection at 200 MHz (stretch) | 20 dB or more | 20.8 dB | slow_hot_low_rc | extracted | met |
-| model f0 against the extracted filter (run C) | 5% or less | 3.25% | slow_hot_low_rc | model against extracted | met |
+| model f0 against the extracted filter | 5% or less | 3.25% | slow_hot_low_rc | model against extracted | met |
 | headroom, input at 0.80 and 1.00 V (project row) | 50 mV or more | 69.3 mV | slow_cold_low_rc | extracted | met |
 | OTA Gm change from 1.62 to 1.98 V (project row) | 0.4% or less | 0.40% (0.396) | slow_hot_low_rc | schematic | met |
 | f0 of the drawn filter (layout configuration) | 28 to 52 MHz | 29.00 / 49.26 MHz | slow_hot / fast_cold | extracted | met |
@@ -60,27 +65,31 @@ Q, fitted on the extracted filter's response without mismatch, by corner:
 | 0.714 | 0.717 | 0.684 | 0.739 | 0.757 | 0.666 | 0.719 |
 
 The drawing is 608.5 by 321.0 um (195,330 um^2, the signoff figure hosbiq.area_um2), DRC-clean in Magic and KLayout
-and matched by LVS in run B. The bias is the long row at the bottom, the two OTAs sit above it with OTA2 on the
+and matched by LVS in run D. The bias is the long row at the bottom, the two OTAs sit above it with OTA2 on the
 right, and the two followers flank the capacitor array on top, which holds C1 and C2 in one block ringed by dummy
 units with R1 below it.
 
 ![layout](doc/plots/layout.png)
 
-The start-up fault (the start-up device's gate tied to vss, in the schematic and in the drawing) is caught by
-bias_settle, and the layout fault (R1 drawn at twice its squares) by LVS. The plots show the response at every
-corner and the power-up with the 4 MHz tone at tt, both from run B.
+Three planted faults are caught in run D. The start-up fault (the start-up device's gate tied to vss, in the
+schematic and in the drawing) is caught by bias_settle. The model fault (OTA2's resistor unit drawn and netlisted
+at 2.3 um instead of 4.6 um, which halves its degeneration) is caught by the f0 row; it moves the model's f0 and Q
+from 36.82 MHz and 0.706 to 40.74 MHz and 0.915 at tt, and the extracted filter's f0 to 53.2 to 54.3 MHz at
+fast_cold (single-corner runs on the patched copy). The layout fault (R1 drawn at twice its squares) is caught by
+LVS. The plots show the response at every corner and the power-up with the 4 MHz tone at tt, both from run D.
 
 ![response](doc/plots/response.png)
 ![tone](doc/plots/tone.png)
 
 ### Error budget
 
-`make budget` prints a margin of -0.37% for the f0 window with its allowances. Three of its lines are pessimistic.
-They allow k drift, follower tracking and parasitics 1.3% of widening (1.7% with the supply line), but in run B the
-means of f0 at slow_cold_low_rc and slow_hot stand 1.726 apart against the passives' 1.792, so the transistors and
-the layout narrow the spread by 3.7%. The mismatch line holds in part: the budget's sigma of f0 is 0.52%, and run B
-measured 0.44% to 0.51% at four corners and 0.67% at slow_cold_low_rc. The 30-sample extremes of run B stand 1.768
-apart, 4.8% inside the window's 1.857. The supply line (0.4%) matches the OTA bench's largest figure, 0.396%.
+`make budget` prints a margin of -0.37% for the f0 window with its allowances, and the datasheet sets each of its
+lines beside the figure measured in run D. The model splits its f0 at each corner into the passives, Gm R1, the
+followers' tracking, the extracted wiring and the blocks' own loads. The passives' spread equals the budget's
+(1.792 between slow_cold_low_rc and slow_hot). Gm R1 and the wiring narrow it by 1.9% and 2.2%, where the budget
+allowed 0.8% of widening, because the wiring does not follow the MIM corners. The mismatch line is 2.33% in the
+budget and 2.44% in run D, and the supply line (0.4%) matches the OTA bench's largest figure, 0.396%. The
+30-sample extremes of run D stand 1.768 apart, 5.0% inside the window's 1.857.
 
 ### Crossings
 
@@ -104,14 +113,18 @@ simulates the extracted filter's ac response itself and prints the model's f0 an
 f0_error_pct for the model_f0 row. The blocks enter as the complex responses that their benches measure, because
 OTA2's Gm rises with frequency and a model of a few numbers a block puts f0 7% low (doc/design_notes.rst).
 
-In run C (`.ci/run` in a fresh clone of the commit that brought the model) the model's f0 stood 1.42% to 3.25%
-from the extracted filter's over the seven corners (1.84% at tt: 36.82 against 37.51 MHz, Q 0.706 against 0.714).
-The other figures of the results table are those of run B, which run C repeated.
+In run D the model's f0 stood 1.42% to 3.25% from the extracted filter's over the seven corners (1.84% at tt:
+36.82 against 37.51 MHz, Q 0.706 against 0.714).
 
-The model's THD is not yet a record of the transistors: at tt it gives -55.8 dB against -47.5 dB from the
-extracted tone bench, because OTA1's second harmonic in the filter comes from its common mode and its
-difference together, which the OTA bench does not measure. The long records on the model, the model fault and
-the datasheet are not built yet and stand in signoff/pending.
+OTA1's inputs are in and out, so in the filter its common mode swings with the input while their difference stays
+small. Its tone bench therefore drives three copies (the + input, the - input, both together) to separate the
+cross term of its common mode and its difference, which makes most of its second harmonic. The model's THD at tt is
+-49.5 dB against -47.5 dB from the extracted tone bench, 2 dB optimistic (signoff/pending, model_thd).
+
+`make records` runs the model's long records at tt beside one transistor run of each (doc/records.md): THD against
+amplitude (50 to 400 mVpp) and frequency (1 to 20 MHz), a 2^16-point spectrum of two 100 mVpp tones at 3.75 and
+4.25 MHz, group delay from 1 to 100 MHz and the output noise density. The model's IM3 is within 1.0 dB of the
+extracted filter's two-tone transient, its group delay within 0.6% up to 20 MHz and its integrated noise 2.9% low.
 
 ## Ports
 
@@ -127,9 +140,8 @@ the datasheet are not built yet and stand in signoff/pending.
 
 Required tools: `signoff` (the project's sign-off command), ngspice, xschem, Magic, netgen, KLayout (with its
 Python module for the layout plot), make, python3 and the sky130A PDK under `$PDK_ROOT`. Only a `signoff run`
-whose last line is `SIGNOFF PASS` is signed off. In run B, signoff/hosbiq_layout.toml ends in SIGNOFF PASS and
-signoff/hosbiq.toml in SIGNOFF OPEN, because the model and its row are still on the pending list
-(`signoff/pending`).
+whose last line is `SIGNOFF PASS` is signed off. In run D both configurations end in SIGNOFF PASS. The project's
+own aims that are not met stand in `signoff/pending`, which `make test` prints.
 
 On a fresh machine these two commands do all the set-up they need (a Python environment in build/venv):
 
@@ -140,8 +152,9 @@ On a fresh machine these two commands do all the set-up they need (a Python envi
 
 Other targets: `make layout` draws the filter into build/layout/hosbiq.gds, `make budget` prints the f0 error budget,
 `make plots` redraws the plots above from the last whole signoff run and the built layout, `make crossings` runs
-doc/crossings.md again (outside CI, about 40 minutes on 8 cores), and `make schematics` types out the xschem leaves
-again from cells/.
+doc/crossings.md again (outside CI, about 40 minutes on 8 cores), `make records` runs doc/records.md and its plots
+again (outside CI, about 10 minutes), `make datasheet RUN='run D' RUN_COMMIT=cc419b6` writes doc/datasheet.rst
+from the last whole signoff run, and `make schematics` types out the xschem leaves again from cells/.
 
 ## How it is built
 
@@ -155,7 +168,7 @@ again from cells/.
 | hosbiq/ | the error budget, the raw-file reader, the measurements that turn waveforms into figures, the model of the filter (model.py) and its block benches (blocks.py) |
 | signoff/ | the configurations (hosbiq.toml for the rows, hosbiq_layout.toml for the drawing), the locked limits and the pending list |
 | tests/ | pytest cases of the measurements and tools, and the planted faults |
-| doc/ | design notes, the design review table, the figures by corner and the plots |
+| doc/ | the datasheet, design notes, the design review table, the figures by corner, the crossings, the long records and the plots |
 
 The Makefile netlists each schematic with xschem and joins the five leaves with the top into
 build/netlist/hosbiq.spice, the schematic that LVS compares, and runs the Magic scripts into
