@@ -28,6 +28,8 @@ def test_factors_multiply_to_the_model_f0():
 
 def test_factors_of_a_known_filter():
     parts = datasheet.factors(filter_with(wiring={"z2": 0.21 * C2}))
+    assert parts["r1"] == R1
+    assert parts["c"] == pytest.approx(math.sqrt(C1 * C2), rel=1e-12)
     assert parts["passives"] == pytest.approx(1 / (R1 * math.sqrt(C1 * C2)), rel=1e-12)
     assert parts["gm_r"] == pytest.approx(math.sqrt(GM1 * GM2) * R1, rel=1e-12)
     assert parts["tracking"] == pytest.approx(math.sqrt(0.99 * 0.98), rel=1e-12)

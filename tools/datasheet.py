@@ -123,6 +123,8 @@ def factors(model):
     passive = 1 / (model.r1 * math.sqrt(model.c1 * model.c2))
     ideal = gm * tracking / math.sqrt(model.c1 * model.c2) / (2 * math.pi)
     return {
+        "r1": model.r1,
+        "c": math.sqrt(model.c1 * model.c2),
         "passives": passive,
         "gm_r": gm * model.r1,
         "tracking": tracking,
@@ -350,6 +352,16 @@ def close(plan, split, table, nominal, sample_q, figures, run):
     passive_budget = plan.passive[high] / plan.passive[low]
     passive_measured = relative[high]["passives"] / relative[low]["passives"]
 
+    # f0 goes as 1/(R C): the passives' widening split into R's and C's, from the kit's equations and the model
+    design = budget.Design()
+    locked = {corner.name: corner for corner in budget.locked_corners()}
+    unit = {name: sum(budget.resistor(design.res_width, design.res_length, corner)) for name, corner in locked.items()}
+    mim = {name: budget.capacitor(design.mim_side, design.mim_side, corner) for name, corner in locked.items()}
+    r_budget = 100 * (unit[low] / unit[high] - 1)
+    c_budget = 100 * (mim[low] / mim[high] - 1)
+    r_measured = 100 * (split[low]["r1"] / split[high]["r1"] - 1)
+    c_measured = 100 * (split[low]["c"] / split[high]["c"] - 1)
+
     lines = ["Error budget", "------------", "",
              "hosbiq/budget.py splits the window of f0 (28 to 52 MHz, a ratio of "
              f"{plan.window_ratio:.4f}) between the passives' corners and a set of allowances that add linearly. "
@@ -360,8 +372,11 @@ def close(plan, split, table, nominal, sample_q, figures, run):
              f"its factor at {high} to that at {low} (the corners of highest and lowest mean f0 among the locked "
              "ones), less one. A negative widening narrows the spread.", ""]
     budget_rows = [
-        ("R and C (passives)", f"{100 * (passive_budget - 1):.1f}", f"{100 * (passive_measured - 1):.1f}",
-         "model's R1, C1, C2 (kit models of the drawn units)"),
+        ("R1 and the degeneration (resistor unit)", f"{r_budget:.1f}", f"{r_measured:.1f}",
+         "model's R1 (kit model of the drawn units)"),
+        ("C1 and C2 (MIM unit)", f"{c_budget:.1f}", f"{c_measured:.1f}", "model's C1 and C2 (kit model of the drawn units)"),
+        ("passives together", f"{100 * (passive_budget - 1):.1f}", f"{100 * (passive_measured - 1):.1f}",
+         "model"),
         ("gm (k drift, Gm R1)", f"{plan.lines_pct['k drift']:.2f}", f"{widening('gm_r'):.2f}", "model (schematic OTAs)"),
         ("follower tracking", f"{plan.lines_pct['follower tracking']:.2f}", f"{widening('tracking'):.2f}",
          "model (schematic followers)"),
@@ -387,7 +402,7 @@ def close(plan, split, table, nominal, sample_q, figures, run):
     factor_rows = []
     names = (("passives", "passives"), ("Gm R1", "gm_r"), ("tracking", "tracking"), ("wiring", "wiring"),
              ("block loads and phase", "devices"), ("model f0", "f0"))
-    for label, key in names:
+    for label, key in (("R1 value", "r1"), ("sqrt(C1 C2) value", "c")) + names:
         factor_rows.append((label, *[f"{relative[corner][key]:.4f}" for corner in CORNERS]))
     factor_rows.append(("budget passives", *[f"{plan.passive[corner]:.4f}" if corner in plan.passive else ""
                                              for corner in CORNERS]))
