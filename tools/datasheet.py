@@ -4,7 +4,6 @@ the error budget and the long records."""
 import argparse
 import copy
 import csv
-import datetime
 import json
 import math
 import re
