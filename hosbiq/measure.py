@@ -77,6 +77,13 @@ def rejection_db(frequency, response, at):
     return float(gain - there)
 
 
+def group_delay(frequency, response):
+    """Group delay (s), -d(phase)/d(omega), by central differences on the grid given."""
+    frequency = np.asarray(frequency, dtype=float)
+    phase = np.unwrap(np.angle(np.asarray(response)))
+    return -np.gradient(phase, 2 * np.pi * frequency)
+
+
 def resample(time, value, start, stop, count):
     """count uniform samples of a waveform on [start, stop)."""
     time = np.asarray(time, dtype=float)

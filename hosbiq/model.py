@@ -184,9 +184,7 @@ class Filter:
 
     def group_delay(self, frequency):
         """Group delay (s) from the phase of H, by central differences on the grid given."""
-        frequency = np.asarray(frequency, dtype=float)
-        phase = np.unwrap(np.angle(self.response(frequency)))
-        return -np.gradient(phase, 2 * np.pi * frequency)
+        return measure.group_delay(frequency, self.response(frequency))
 
     def noise_parts(self, frequency):
         """Output noise density (V/rtHz) of each source at each frequency."""

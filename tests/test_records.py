@@ -4,6 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from hosbiq import measure
+
 SPEC = importlib.util.spec_from_file_location("records", Path(__file__).resolve().parent.parent / "tools" / "records.py")
 records = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(records)
@@ -24,7 +26,7 @@ def biquad_delay(frequency):
 
 def test_group_delay_of_an_ideal_biquad():
     frequency = np.logspace(5, 9, 801)
-    delay = records.group_delay(frequency, biquad(frequency))
+    delay = measure.group_delay(frequency, biquad(frequency))
     for hertz in (1e6, 40e6, 100e6):
         where = np.argmin(np.abs(frequency - hertz))
         assert delay[where] == pytest.approx(biquad_delay(frequency[where]), rel=1e-3)
@@ -34,7 +36,7 @@ def test_group_delay_of_an_ideal_biquad():
 def test_group_delay_follows_a_wrapping_phase():
     # 5 ns more delay wraps the phase many times by 1 GHz
     frequency = np.logspace(5, 9, 801)
-    delay = records.group_delay(frequency, biquad(frequency, delay=5e-9))
+    delay = measure.group_delay(frequency, biquad(frequency, delay=5e-9))
     where = np.argmin(np.abs(frequency - 500e6))
     assert delay[where] == pytest.approx(biquad_delay(frequency[where]) + 5e-9, rel=1e-3)
 

@@ -67,13 +67,6 @@ class RecordError(Exception):
     """A run or a figure that the record cannot use."""
 
 
-def group_delay(frequency, transfer):
-    """Group delay (s), -d(phase)/d(omega), by central differences on the frequency grid of the transfer."""
-    frequency = np.asarray(frequency, dtype=float)
-    phase = np.unwrap(np.angle(np.asarray(transfer)))
-    return -np.gradient(phase, 2 * np.pi * frequency)
-
-
 def record_spectrum(time, value, start, stop, count):
     """Frequencies and complex peak amplitudes of a waveform's rfft, resampled uniformly on [start, stop)."""
     samples = measure.resample(time, value, start, stop, count)
@@ -396,7 +389,7 @@ def frequency_label(hertz):
 
 def compare_delay(filter_model, ac):
     frequency, transfer = ac
-    extracted = group_delay(frequency, transfer)
+    extracted = measure.group_delay(frequency, transfer)
     modelled = filter_model.group_delay(frequency) if filter_model is not None else np.full(len(frequency), np.nan)
     band = (frequency >= DELAY_BAND_HZ[0] * (1 - 1e-9)) & (frequency <= DELAY_BAND_HZ[1] * (1 + 1e-9))
     if not band.any():
@@ -436,38 +429,39 @@ def pyplot():
     return matplotlib.pyplot
 
 
-def plot_delay(delay, out):
+def plot_curves(curves, shown, x_scale, log_y, labels, path):
+    """The model's curve and the extracted one over the frequencies shown, scaled to 1e9 on y."""
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
-    frequency = delay["frequency"]
-    shown = (frequency >= DELAY_BAND_HZ[0]) & (frequency <= DELAY_BAND_HZ[1])
-    axes.semilogx(frequency[shown] / 1e6, delay["model"][shown] * 1e9, label="model", linewidth=1)
-    axes.semilogx(frequency[shown] / 1e6, delay["extracted"][shown] * 1e9, "--", label="extracted", linewidth=1)
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("group delay (ns)")
+    draw = axes.loglog if log_y else axes.semilogx
+    frequency = curves["frequency"][shown] / x_scale
+    draw(frequency, curves["model"][shown] * 1e9, label="model", linewidth=1)
+    draw(frequency, curves["extracted"][shown] * 1e9, "--", label="extracted", linewidth=1)
+    xlabel, ylabel, title = labels
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
-    axes.set_title("Group delay at tt, model and extracted", fontsize=9)
+    axes.set_title(title, fontsize=9)
     figure.tight_layout()
-    figure.savefig(out / "group_delay.png")
+    figure.savefig(path)
     plt.close(figure)
+
+
+def plot_delay(delay, out):
+    frequency = delay["frequency"]
+    shown = (frequency >= DELAY_BAND_HZ[0]) & (frequency <= DELAY_BAND_HZ[1])
+    plot_curves(delay, shown, 1e6, False,
+                ("frequency (MHz)", "group delay (ns)", "Group delay at tt, model and extracted"),
+                out / "group_delay.png")
 
 
 def plot_noise(noise, out):
-    plt = pyplot()
-    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
     frequency = noise["frequency"]
     shown = (frequency >= NOISE_BAND_HZ[0]) & (frequency <= NOISE_BAND_HZ[1] * (1 + 1e-9))
-    axes.loglog(frequency[shown], noise["model"][shown] * 1e9, label="model", linewidth=1)
-    axes.loglog(frequency[shown], noise["extracted"][shown] * 1e9, "--", label="extracted", linewidth=1)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("output noise (nV/rtHz)")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7)
-    axes.set_title("Output noise density at tt, model and extracted", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out / "noise_density.png")
-    plt.close(figure)
+    plot_curves(noise, shown, 1.0, True,
+                ("frequency (Hz)", "output noise (nV/rtHz)", "Output noise density at tt, model and extracted"),
+                out / "noise_density.png")
 
 
 def dbc(spectrum, reference):
