@@ -1,6 +1,8 @@
 # Hosbiq build: leaf schematics, the joined netlist, the typical run and the tests
 
 CELLS := bias ota ota2 follower output_follower
+# the cascade's leaves; ota and ota2 come along for the transconductor bench, which compares them
+CELLS4 := bias4 ota_lin ota_lin2 follower_fast output_follower_fast bank bank_fine bank_driver ota ota2
 BLOCKS := bias ota ota2 follower output_follower passives
 export PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -9,9 +11,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup schematics netlist layout typical budget plots crossings records datasheet test pytest signoff clean
+.PHONY: all setup schematics netlist netlist4 layout typical budget plots crossings records datasheet test pytest signoff clean
 
-all: netlist layout
+all: netlist netlist4 layout
 
 setup: $(VENV)/.done
 
@@ -21,7 +23,7 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 # schematics are typed out from the hand-written leaf subcircuits
-schematics: $(CELLS:%=xschem/%.sch)
+schematics: $(sort $(CELLS:%=xschem/%.sch) $(CELLS4:%=xschem/%.sch))
 
 xschem/%.sch: cells/%.spice tools/schematic.py
 	python3 tools/schematic.py $< $@
@@ -37,6 +39,15 @@ netlist: build/netlist/hosbiq.spice
 build/netlist/hosbiq.spice: spice/hosbiq.spice $(CELLS:%=build/xschem/%.spice)
 	@mkdir -p build/netlist
 	{ echo "* hosbiq with its leaf cells, joined by make"; cat $^; } > $@
+
+netlist4: build/netlist/hosbiq4.spice
+
+spice/hosbiq4.spice: tools/cascade_top.py
+	python3 tools/cascade_top.py
+
+build/netlist/hosbiq4.spice: spice/hosbiq4.spice spice/section.spice $(CELLS4:%=build/xschem/%.spice)
+	@mkdir -p build/netlist
+	{ echo "* hosbiq4 with its sections and leaf cells, joined by make"; cat $^; } > $@
 
 # layout: one Magic script per block, then the top that places and joins them
 layout: build/layout/hosbiq.gds
@@ -59,10 +70,15 @@ build/layout/hosbiq.gds: layout/hosbiq.tcl $(BLOCKS:%=build/layout/%.gds)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/hosbiq.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/hosbiq.log)"; exit 1; }
 
-# the filter at typical: every bench once, figures printed
-typical: setup netlist layout
-	for bench in ac tone noise stability startup ota_supply model; do \
-	  signoff sim signoff/hosbiq.toml $$bench --corner tt || exit 1; done
+# both products at typical: every bench once at tt, figures printed (Hosbiq4 without mismatch samples, and
+# without the headroom bench, whose row has no tt); fails at the end if any row missed
+typical: setup netlist netlist4 layout
+	@status=0; \
+	for bench in ac tone tone_offset noise stability startup ota_supply model; do \
+	  signoff sim signoff/hosbiq.toml $$bench --corner tt || status=1; done; \
+	for bench in ac tone tone_section noise stability startup band supply transconductor; do \
+	  signoff sim signoff/hosbiq4.toml $$bench --corner tt --samples 0 || status=1; done; \
+	exit $$status
 
 budget: setup
 	$(PYTHON) -m hosbiq.budget
@@ -91,7 +107,7 @@ datasheet: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlist layout
+signoff: setup netlist netlist4 layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; done

@@ -1,7 +1,13 @@
-* hosbiq bias start-up from a supply ramp, and idle current
+* hosbiq bias start-up from a supply ramp and from supply dips, and idle current
 
 .param vdd=1.8 vcm=0.9 ramp=10n
 .csparam stop_time={ramp + 10u}
+.csparam supply={vdd}
+
+* The dips run only in the 10 ns instance, to keep the slow ramps short. Each starts from the operating point,
+* drops vdd for 1 us with 10 ns edges and runs 8 us past the return.
+.csparam dips={ramp < 50n}
+.csparam dip_stop=9.52u
 
 * every source starts from zero with the supply
 Vsupply vdd 0 dc {vdd} PWL(0 0 {ramp} {vdd})
@@ -20,6 +26,16 @@ op
 write op.raw v(xdut.xbias.rb)
 tran 1n $&stop_time 0 10n uic
 write startup.raw v(vdd) v(xdut.xbias.rb) i(vsupply)
+
+* dips to 0 V and to 1.0 V, vcm and the input held
+if dips
+  alter @vsupply[pwl] = [ 0 $&supply 5e-7 $&supply 5.1e-7 0 1.51e-6 0 1.52e-6 $&supply ]
+  tran 1n $&dip_stop 0 10n
+  write dip_zero.raw v(vdd) v(xdut.xbias.rb)
+  alter @vsupply[pwl] = [ 0 $&supply 5e-7 $&supply 5.1e-7 1.0 1.51e-6 1.0 1.52e-6 $&supply ]
+  tran 1n $&dip_stop 0 10n
+  write dip_low.raw v(vdd) v(xdut.xbias.rb)
+end
 .endc
 
 .end

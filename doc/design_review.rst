@@ -8,6 +8,9 @@ run: "run B" is ``signoff run signoff/hosbiq.toml`` and ``signoff run signoff/ho
 filter's extraction, before the model was added, whose figures by corner are in doc/results.md; "crossings" is ``make crossings``,
 whose figures are in doc/crossings.md. Run D, ``make test`` on commit cc419b6 with the model, its fault and the
 long records in place, repeated every figure of run B and ended in SIGNOFF PASS for both configurations.
+Rows 21 to 27 are the seven findings of the review of the cascade's plan, and rows 28 and 29 the two repairs to
+the drawn biquad that a later review asked for. "Run E" is a whole ``signoff run signoff/hosbiq4.toml`` of the
+cascade's schematic, whose figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -174,3 +177,79 @@ long records in place, repeated every figure of run B and ended in SIGNOFF PASS 
        model_thd).
      - tests/test_model.py; ``make records`` (doc/records.md): THD -49.5 dB from the model against -47.5 dB
        extracted at tt, IM3 within 1.0 dB.
+   * - 21
+     - Cascade review 1: two of the biquad's sections would give about -37.4 dB of THD at slow_cold, since both see
+       the whole input at f0/10 and their second harmonics add nearly in phase.
+     - blocker
+     - The quieter transconductor (ota_lin, ota_lin2) holds its tail against the input common mode, which was the
+       source of OTA1's cross term; each section is held to -46 dB on its own.
+     - Rows thd, thd_section_a and thd_section_b of signoff/hosbiq4.toml at every corner. Run E: cascade -47.0 dB
+       at tt and -43.2 dB at slow_cold; section A -50.7 and -47.4 dB; section B -56.3 and -51.5 dB.
+   * - 22
+     - Cascade review 2: the band ratio moves with the excess phase's lift of Q, the fixed capacitance at each Z,
+       the open banks' load and units too coarse to place each code.
+     - blocker
+     - The band_ratio row takes the fourth-order fit's pole frequencies, which the lift does not move; the
+       followers' and the transconductor's phase at 40 MHz is halved; fine units of 34 fF and a placement at tt
+       (doc/design_notes.rst, three attempts and a last step by hand).
+     - Row band_ratio at every corner; tests/test_cascade.py (an analytic Butterworth cascade, other Qs in both
+       orders, an ngspice cascade, a truncated raw file that must fail). Run E: 2.04% at tt, 4.45% to 5.71% at the
+       other corners, pending for the corner work.
+   * - 23
+     - Cascade review 3: two of today's sections give about 400 uVrms at fast_hot_low_rc, and scaling C and Gm to
+       reach 300 costs about 7.1 mA.
+     - serious
+     - The new transconductor's output noise power over 4kT Gm is under half of the biquad's OTA's, shown on its
+       block bench before the sections were sized.
+     - Rows transconductor_noise (tt and slow_cold), noise (every corner and code) and supply_current (tt). Run E:
+       ratios 0.457 and 0.471 at tt, 0.423 and 0.449 at slow_cold; noise 232.7 uVrms at tt and 279.6 uVrms at
+       slow_hot_low_rc; 5.13 mA at tt.
+   * - 24
+     - Cascade review 4: an input 50 mV off vcm puts the pairs at 0.75 to 1.05 V and 37.6 uA of DC through each
+       OTA2.
+     - serious
+     - ota_lin2's fold is sized for the DC and the signal peak, and its lvt pair leaves the tail room at 0.75 V.
+     - Rows headroom (input at 0.75 and 1.05 V) and thd_input_offset of signoff/hosbiq4.toml. Run E: THD -41.3 dB
+       at tt, -35.1 dB at slow_cold; headroom 31.2 mV at slow_cold_low_rc (the W1 follower's tail), pending.
+   * - 25
+     - Cascade review 5: an open bank's floating bottom plate starts from its history and can turn its off switch
+       on after some code sequences.
+     - serious
+     - Every bank is closed while pd is high and while the bias starts, and opens once the bias's ready rises, a
+       delay from its own settled state with no clock.
+     - Row band_change: all twelve code changes in one transient from power-up (0 1 0 2 0 3 1 2 1 3 2 3 0) at
+       every corner; tests/test_band.py. Run E: out never leaves 20 mV of its new value (largest excursion 11.1
+       to 15.7 mV over the corners).
+   * - 26
+     - Cascade review 6: after a 1 us supply dip the biquad's bias restarted about 4 us late.
+     - serious
+     - The start-up detector has a fourth pull-up gated by d2 (repair 1, row 28); bias4 has the same.
+     - Row bias_settle of signoff/hosbiq4.toml with dips to 0 V and 1.0 V and pd falling, at every corner. Run E:
+       2.84 us at tt, 4.57 us at slow_hot_low_rc. Fault pd_disables_startup caught by bias_settle in run E
+       (16.01 us).
+   * - 27
+     - Cascade review 7: counted from the rows, the cascade's runs would take far more CPU time than CI allows.
+     - minor
+     - The 100 us ramp runs at slow_cold alone, mismatch at code 00 alone, bench lengths follow the code's f0, and
+       each bank has one driver instead of one in every leaf (doc/design_notes.rst).
+     - Run E: 639 s on 8 cores for the whole configuration, each bench's time in the README.
+   * - 28
+     - Repair 1: after a 1 us dip of vdd to 0 V at slow_cold the drawn biquad's bias restarted about 4 us after the
+       supply returned and its output settled about 5.5 us after it; the start-up bench began every run from
+       zero.
+     - serious
+     - XMdr pulls the detector's sense node up whenever the K side is down, whatever n1 holds; drawn in
+       layout/bias.tcl. The start-up bench adds dips to 0 V and to 1.0 V at every corner.
+     - Row bias_settle of signoff/hosbiq.toml on the drawn filter's extraction; fault startup_never_conducts.
+       Single-corner runs of the startup bench at each corner: dips settle 1.30 to 1.95 us after the return,
+       worst of ramps and dips 2.70 us. tests/test_measure.py (dips settle from the supply's return, a dead dip
+       never settles, a missing dip fails).
+   * - 29
+     - Repair 2: the datasheet allowed the input within 10 mV of vcm, which a TIA's output does not hold.
+     - serious
+     - Both products take the input within 50 mV of vcm. The biquad has two project rows for it, and the
+       datasheet and README say what is met. The biquad keeps its transconductor until the new one is drawn
+       into it.
+     - Rows thd_input_offset (tone_offset bench, every corner) and headroom_input_range (input at 0.75 and
+       1.05 V) of signoff/hosbiq.toml, pending: at slow_cold -37.82 dB 50 mV under vcm; 34.7 mV at
+       slow_hot_low_rc with the input at 0.75 V (single-corner runs of the drawn biquad).

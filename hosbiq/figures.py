@@ -103,21 +103,43 @@ def inner(plot, path):
     return plot[path]
 
 
+# The deck dips the supply only in its fastest ramp's instance, after the main start-up.
+DIP_CASES = ("dip_zero", "dip_low")
+DIP_RAMP_S = 50e-9
+
+
+def supply_return(time, supply):
+    """End of the last rise of the supply to its final value: the end of a ramp, or of a dip's return."""
+    if supply[-1] <= 0:
+        raise measure.MeasureError("the supply never rose")
+    low = np.nonzero(supply < 0.999 * supply[-1])[0]
+    if not len(low):
+        raise measure.MeasureError("the supply never dipped or ramped")
+    return float(time[low[-1] + 1])
+
+
+def settle_after_supply(plot, reference):
+    time = plot.scale.real
+    return_time = supply_return(time, plot["v(vdd)"].real)
+    bias = inner(plot, "v(xdut.xbias.rb)").real
+    return measure.settle_time(time, bias, reference, return_time), bias, return_time
+
+
 def startup(folder):
     operating = raw.find(raw.read(folder / "op.raw"), "Operating Point")
     reference = float(inner(operating, "v(xdut.xbias.rb)")[0].real)
     plot = raw.find(raw.read(folder / "startup.raw"), "Transient Analysis")
+    settle, bias, ramp_end = settle_after_supply(plot, reference)
+    settles = [settle]
+    if ramp_end < DIP_RAMP_S:
+        for case in DIP_CASES:
+            dip = raw.find(raw.read(folder / f"{case}.raw"), "Transient Analysis")
+            settles.append(settle_after_supply(dip, reference)[0])
     time = plot.scale.real
-    supply = plot["v(vdd)"].real
-    if supply[-1] <= 0:
-        raise measure.MeasureError("the supply never rose")
-    ramp_end = float(time[np.argmax(supply >= 0.999 * supply[-1])])
-    bias = inner(plot, "v(xdut.xbias.rb)").real
-    settle = measure.settle_time(time, bias, reference, ramp_end)
     current = -plot["i(vsupply)"].real
     tail = time >= time[-1] - 200e-9
     return {
-        "settle_us": settle * 1e6,
+        "settle_us": [each * 1e6 for each in settles],
         "idd_ma": float(np.mean(current[tail])) * 1e3,
         "rb_reference_mv": reference * 1e3,
         "rb_final_mv": float(bias[-1]) * 1e3,
@@ -127,20 +149,30 @@ def startup(folder):
 BENCHES = {"ac": ac, "tone": tone, "fold_current": fold_current, "noise": noise, "stability": stability, "startup": startup}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
-    arguments = parser.parse_args(argv)
-    try:
-        figures = BENCHES[arguments.bench](arguments.dir)
-    except (raw.RawError, measure.MeasureError) as error:
-        print(f"Error: {arguments.bench}: {error}")
-        return 1
+def print_figures(figures):
+    """Prints each figure as 'name = value', a list as one line per value."""
     for name, value in figures.items():
         for each in value if isinstance(value, list) else [value]:
             print(f"{name} = {each:.6g}")
+
+
+def run_bench(benches, description, argv=None):
+    """Runs the figures of the bench named on the command line from its run folder; 1 where they can't be read."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("bench", choices=sorted(benches))
+    parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
+    arguments = parser.parse_args(argv)
+    try:
+        figures = benches[arguments.bench](arguments.dir)
+    except (raw.RawError, measure.MeasureError) as error:
+        print(f"Error: {arguments.bench}: {error}")
+        return 1
+    print_figures(figures)
     return 0
+
+
+def main(argv=None):
+    return run_bench(BENCHES, __doc__.split("\n")[0], argv)
 
 
 if __name__ == "__main__":

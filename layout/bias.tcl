@@ -449,6 +449,24 @@ set x [finger $llx $l 1]
 stack $x [expr {$yc - 0.53}] -0.45
 tobus n1 $x [expr {$yc - 0.98}]
 
+# restart load beside it, vdd | sense, gate on d2
+set l 2
+set llx [expr {360.0 + $hx + 3.0}]
+set hx [half_width $l 1]
+fet restart pfet_01v8 $llx [expr {$yc - 1.04}] 0.42 $l 1
+set s0 [strip $llx $l 0]
+set s1 [strip $llx $l 1]
+via1 $s0 $yc
+vwire m2 $s0 $yc [expr {$y_mirror - 5.0}]
+ringtap [expr {$llx + $hx}] [expr {$yc + 1.04}]
+vwire m2 [expr {$llx + $hx}] [expr {$yc + 1.04}] [expr {$y_mirror - 5.0}]
+stack $s1 $yc -0.45
+tobus sense $s1 [expr {$yc - 0.45}]
+gatebar $llx $l 1 0 0 [expr {$yc - 0.53}]
+set x [finger $llx $l 0]
+stack $x [expr {$yc - 0.53}] -0.45
+tobus d2 $x [expr {$yc - 0.98}]
+
 # buses and vss rail
 dict for {net y} $bus {hwire m2 $y $x_left $x_right 0.5}
 rect m2 $x_left -1.0 $x_right 0.4

@@ -99,12 +99,66 @@ def test_noise_band_must_be_covered():
 
 def test_settle_time():
     found = figures.startup(CASES / "startup_settles")
-    assert found["settle_us"] == pytest.approx(0.5 * math.log(100), abs=0.03)
+    assert found["settle_us"] == [pytest.approx(0.5 * math.log(100), abs=0.03)]
 
 
 def test_dead_bias_never_settles():
     found = figures.startup(CASES / "startup_dead")
-    assert found["settle_us"] == pytest.approx(11.0)
+    assert found["settle_us"] == [pytest.approx(11.0)]
+
+
+# start-up with supply dips: a 10 ns ramp, then each dip case from the operating point
+
+def write_raw(path, plotname, names, columns):
+    lines = [f"Title: {path.stem}", "Date: none", f"Plotname: {plotname}", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}", "Variables:"]
+    kinds = ["time"] + ["voltage"] * (len(names) - 1)
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
+    lines.append("Values:")
+    for point in range(len(columns[0])):
+        lines += [f" {point}\t{column[point]:.15e}" if index == 0 else f"\t{column[point]:.15e}"
+                  for index, column in enumerate(columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_dips(folder, dead=()):
+    """Bias settling with 0.5 us after a 10 ns ramp, and with 0.3 us after each dip's return at 1.52 us."""
+    write_raw(folder / "op.raw", "Operating Point", ["time", "v(xdut.xbias.rb)"], [np.array([0.0]), np.array([0.2])])
+    time = np.linspace(0, 10e-6, 1001)
+    supply = np.minimum(time / 10e-9, 1) * 1.8
+    node = 0.2 * (1 - np.exp(-np.maximum(time - 10e-9, 0) / 0.5e-6))
+    write_raw(folder / "startup.raw", "Transient Analysis", ["time", "v(vdd)", "v(xdut.xbias.rb)", "i(vsupply)"],
+              [time, supply, node, np.full(len(time), -1e-3)])
+    time = np.linspace(0, 9.52e-6, 953)
+    for case, depth in (("dip_zero", 0.0), ("dip_low", 1.0)):
+        supply = np.interp(time, [0, 0.5e-6, 0.51e-6, 1.51e-6, 1.52e-6, 1], [1.8, 1.8, depth, depth, 1.8, 1.8])
+        if case in dead:
+            node = np.where(time < 0.5e-6, 0.2, 1e-6)
+        else:
+            node = np.where(time < 0.5e-6, 0.2, 0.2 * (1 - np.exp(-np.maximum(time - 1.52e-6, 0) / 0.3e-6)))
+        write_raw(folder / f"{case}.raw", "Transient Analysis", ["time", "v(vdd)", "v(xdut.xbias.rb)"],
+                  [time, supply, node])
+
+
+def test_dips_settle_from_the_return(tmp_path):
+    write_dips(tmp_path)
+    found = figures.startup(tmp_path)
+    assert found["settle_us"] == [pytest.approx(0.5 * math.log(100), abs=0.03),
+                                  pytest.approx(0.3 * math.log(100), abs=0.03),
+                                  pytest.approx(0.3 * math.log(100), abs=0.03)]
+    assert found["idd_ma"] == pytest.approx(1.0)
+
+
+def test_dead_dip_never_settles(tmp_path):
+    write_dips(tmp_path, dead=("dip_low",))
+    assert figures.startup(tmp_path)["settle_us"][2] == pytest.approx(9.52)
+
+
+def test_missing_dip_fails(tmp_path):
+    write_dips(tmp_path)
+    (tmp_path / "dip_zero.raw").unlink()
+    with pytest.raises(raw.RawError):
+        figures.startup(tmp_path)
 
 
 def test_settle_takes_last_exit():

@@ -236,7 +236,7 @@ def datasheet(arguments):
         ("vss", "ground", "ground and substrate"),
         ("vcm", "input", "0.9 V common-mode reference; it returns R1's signal current, so its source must hold it "
                          "at low impedance up to 200 MHz"),
-        ("in", "input", "signal at the common mode, within 10 mV of vcm, from a 100 Ohm source"),
+        ("in", "input", "signal within 50 mV of vcm, from a 100 Ohm source; with the input 50 mV under vcm the THD and headroom rows miss at some corners, listed in signoff/pending (thd_input_offset, headroom_input_range)"),
         ("out", "output", "W2, drives the ADC and 1 pF"),
     ])
     lines += ["", "Operating conditions", "--------------------", ""]
@@ -244,7 +244,7 @@ def datasheet(arguments):
         ("supply vdd", "1.62 to 1.98 V"),
         ("temperature", "-40 to 95 C"),
         ("common mode vcm", "0.9 V"),
-        ("input common mode", "vcm within 10 mV"),
+        ("input common mode", "vcm within 50 mV; the rows that miss at 50 mV are listed in signoff/pending"),
         ("input amplitude", "200 mVpp for the THD row"),
         ("source", "100 Ohm, 1 ns edges"),
         ("load", "1 pF"),

@@ -60,3 +60,18 @@ f0 row on the extracted filter must catch it. Written by tools/make_fault.sh." \
 "sed -i '/^XR/ s/ L=4.6 / L=2.3 /' cells/ota2.spice &&
  sed -i 's/^set res_length 4.6\$/set res_length 2.3/' layout/ota2.tcl" \
     cells/ota2.spice layout/ota2.tcl
+
+# the generator and the top it writes are patched alike, so the netlist build keeps the swap
+fault bank_bits_swapped \
+"Deliberate test bug: C1b's banks take band1 where they should take band0 and the reverse, so at codes 01
+and 10 section B's C1 holds the other bank while its C2 holds the right one, and section B's pole frequency
+and Q move. The band ratio row must catch it. Written by tools/make_fault.sh." \
+"sed -i 's/^xc1b z1b vdd vss band1 band0 ready c1b\$/xc1b z1b vdd vss band0 band1 ready c1b/' tools/cascade_top.py spice/hosbiq4.spice" \
+    tools/cascade_top.py spice/hosbiq4.spice
+
+fault pd_disables_startup \
+"Deliberate test bug: the cascade bias's start-up enable takes pd in place of its inverse, so the start-up
+branch is cut off whenever pd is low, after pd falls as at power-up, and the multiplier can stay in its
+zero-current state. The cascade's bias_settle row must catch it. Written by tools/make_fault.sh." \
+"sed -i 's/^XMen se pdb vss vss /XMen se pd vss vss /' cells/bias4.spice" \
+    cells/bias4.spice

@@ -76,6 +76,8 @@ def main():
     # broken inputs: a binary file cut short, and an ASCII file with a garbled number
     whole = (HERE / "ac.raw").read_bytes()
     (HERE / "ac_truncated.raw").write_bytes(whole[: len(whole) - 1000])
+    cascade = (HERE / "cascade" / "ac.raw").read_bytes()
+    (HERE / "cascade_truncated.raw").write_bytes(cascade[: len(cascade) - 1000])
     text = (HERE / "startup_settles" / "startup.raw").read_text().split("\n")
     text[40] = text[40].replace("e", "x", 1)
     (HERE / "startup_garbled.raw").write_text("\n".join(text))

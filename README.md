@@ -1,4 +1,14 @@
-# Hosbiq
+# Hosbiq and Hosbiq4
+
+Two low-pass filter IPs for SKY130 that sit in the receive path of an optical-link transceiver, between the
+transimpedance stage and the ADC of the management channel:
+
+| product | what it is | state |
+|---|---|---|
+| Hosbiq | second-order Butterworth low-pass near 40 MHz, one VDBA-C biquad | drawn; every row of its specification met on the extraction in run D; the start-up repaired against supply dips since; two project rows for an input 50 mV off vcm pending |
+| Hosbiq4 | fourth-order Butterworth cascade of two such sections, four bands (40, 20, 13.3 and 10 MHz) and power-down | every block as transistors on its schematic, met at tt (run E); not drawn yet, corners pending |
+
+## Hosbiq
 
 Hosbiq is a second-order Butterworth low-pass filter IP for SKY130 with a pole frequency near 40 MHz. It sits in the
 receive path of an optical-link transceiver, between the transimpedance stage and the ADC of the management channel,
@@ -30,7 +40,7 @@ geometric middle of the slow_hot and slow_cold_low_rc ends at 38.1 MHz, the midd
 The datasheet is doc/datasheet.rst: ports, operating conditions, every figure by corner with its source, the
 curves, and the close against the error budget.
 
-## Results
+### Results
 
 The figures come from run D, `make test` on commit cc419b6: `signoff run signoff/hosbiq.toml` and
 `signoff run signoff/hosbiq_layout.toml`, both ending in SIGNOFF PASS, and every figure equal to run B's. The
@@ -126,35 +136,146 @@ amplitude (50 to 400 mVpp) and frequency (1 to 20 MHz), a 2^16-point spectrum of
 4.25 MHz, group delay from 1 to 100 MHz and the output noise density. The model's IM3 is within 1.0 dB of the
 extracted filter's two-tone transient, its group delay within 0.6% up to 20 MHz and its integrated noise 2.9% low.
 
-## Ports
+### Ports
 
 | port | direction | description |
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | substrate and ground |
 | vcm | input | 0.9 V common-mode reference. It feeds N2 and the return of R1, so it carries R1's signal current |
-| in | input | signal at 0.9 V within 10 mV of vcm |
+| in | input | signal within 50 mV of vcm. With the input 50 mV under vcm, THD is -37.8 dB at slow_cold and the headroom at 0.75 V is short at three corners (single-corner runs; signoff/pending) |
 | out | output | W2, drives the ADC and 1 pF |
+
+### Start-up after supply dips and an input off vcm
+
+A return from a supply dip is a supply ramp, and the bias_settle row allows 5 us after it. The start-up bench
+also runs two 1 us dips of vdd (to 0 V and to 1.0 V, 10 ns edges) from the operating point at every corner, and
+the bias takes a fourth pull-up on its start-up detector, gated by d2, so that it restarts from any state that a dip
+leaves (doc/design_notes.rst). Single-corner runs of the startup bench on the drawn biquad's extraction: the dips
+settle 1.30 to 1.95 us after the supply returns (up to 7.38 us before), and the worst of ramps and dips is 2.70 us.
+Two project rows take the input 50 mV off vcm, as a TIA's output may sit: THD with the input's DC 50 mV above
+and below vcm at every corner (thd_input_offset), and headroom with the input at 0.75 and 1.05 V at the headroom
+corners (headroom_input_range). The drawn biquad misses both at some corners (at slow_cold, 50 mV under vcm gives
+-37.8 dB), and they stand in signoff/pending until the quieter transconductor of Hosbiq4 is drawn into it.
+
+## Hosbiq4
+
+Hosbiq4 is a fourth-order Butterworth low-pass for the same place, with its band chosen by two static pins among
+40, 20, 13.3 and 10 MHz and a power-down pin. It cascades two VDBA-C sections of the biquad's kind at one pole
+frequency, section A with Q 0.541 and section B with Q 1.307, on one beta-multiplier bias with eight legs.
+Section A comes first, so that section B's peaking never sees an input that section A has not shaped. Each of the
+four capacitors is a base array with two banks switched at their bottom plates to vss, so that code b = 2 band1 +
+band0 makes each capacitor (1 + b) times its base and the pole frequency 40 MHz / (1 + b). The plan is
+architecture-cascade in the shared documents; doc/design_review.rst holds its review's findings.
+
+```
+ in --> [section A, Q 0.541] --> mid --> [section B, Q 1.307] --> out (ADC, 1 pF)
+        OTA1 ota_lin, OTA2 ota_lin2          OTA1 ota_lin, OTA2 ota_lin2
+        W1, W2: follower_fast                W1: follower_fast, W2: output_follower_fast
+        C1a, C2a: base + banks               C1b, C2b: base + banks
+ band1, band0 --> bank_driver of each bank --> bank and bank_fine switches of all four capacitors
+ pd --> bias4: beta multiplier, start-up, ready (opens the banks once Z has settled), pdb (clamps every stage)
+```
+
+| cell | what it is |
+|---|---|
+| cells/bias4.spice | the biquad's beta multiplier and start-up (with its dip pull-up), eight legs of 26.98 uA at tt (its block bench, `signoff sim signoff/hosbiq4.toml bias4`), pd that takes the multiplier's gates to their rails and disables the start-up, and ready, a delay from the bias's own settled state that holds every bank closed while pd is high and while the bias starts |
+| cells/ota_lin.spice, cells/ota_lin2.spice | the quieter transconductor, in the OTA1 and OTA2 positions: one tail held against the input common mode by a replica, an lvt pair near weak inversion, degenerated sources and mirror, a lead capacitor against the fold's lag |
+| cells/follower_fast.spice, cells/output_follower_fast.spice | the followers with poles about twice as high as the biquad's |
+| cells/bank.spice, cells/bank_fine.spice, cells/bank_driver.spice | a 0.85 pF unit and a 34 fF unit, each with its bottom-plate switch, and one gate driver for each bank |
+| spice/section.spice | one section without its capacitors and its W2 follower (hand-written) |
+| spice/hosbiq4.spice | the top and its four capacitors, written by tools/cascade_top.py from its table of units |
+
+The table of capacitor units in tools/cascade_top.py was placed at tt with tools/tune_cascade.py and a last step
+by hand (doc/design_notes.rst).
+
+### Ports of Hosbiq4
+
+| port | direction | description |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | substrate and ground |
+| vcm | input | 0.9 V common-mode reference; it returns both R1 currents |
+| in | input | signal within 50 mV of vcm, so 0.75 to 1.05 V with the 200 mVpp tone, from 100 Ohm |
+| out | output | section B's W2, drives the ADC and 1 pF; held at vcm while pd is high |
+| band1, band0 | input | band code, static, CMOS levels at vdd: 00 40 MHz, 01 20 MHz, 10 13.3 MHz, 11 10 MHz |
+| pd | input | power-down, high is off, CMOS level at vdd |
+
+### Results of Hosbiq4 at tt
+
+Run E is a whole `signoff run signoff/hosbiq4.toml` of the schematic (nothing of Hosbiq4 is drawn yet), 639 s on 8
+cores: 521 s for the rows and 117 s for the two faults. It ended in SIGNOFF FAIL, because the rows that miss at
+other corners were not yet listed in signoff/pending; every row is met at tt. The figures:
+
+| row | limit | tt, run E | status at tt | other corners |
+|---|---|---|---|---|
+| -3 dB frequency, code 00, 30 mismatch samples | 28 to 52 MHz | 36.32 to 37.87 MHz | met | 24.73 (slow_hot) to 54.11 MHz (fast_cold): pending |
+| -3 dB frequency, codes 01, 10, 11 | 14 to 26, 9.33 to 17.33, 7 to 13 MHz | 18.54, 12.35, 9.50 MHz | met | low at slow_hot and slow_cold, high at fast_cold: pending |
+| pole frequency ratio against code 00 | 3% or less | 2.04% | met | 4.45% to 5.71%: pending |
+| passband peaking, each code | 1.0 dB or less | 0.04 dB | met | 0.72 dB at fast_cold, met |
+| rejection at 5 f0, each code | 40 dB or more | 49.3 dB | met | 44.0 dB at fast_cold, met |
+| THD at f0/10, each code | -40 dB or better | -47.0 dB (code 00) | met | -43.2 dB at slow_cold, met |
+| THD of section A alone, code 00 | -46 dB or better | -50.7 dB | met | -47.4 dB at slow_cold, met |
+| THD of section B alone, code 00 | -46 dB or better | -56.3 dB | met | -51.5 dB at slow_cold, met |
+| THD with the input 50 mV above and below vcm | -40 dB or better | -41.3 dB (50 mV under) | met | -35.1 dB at slow_cold: pending |
+| tone gain at f0/10 after power-up, each code | -1 to +0.5 dB | -0.12 to -0.11 dB | met | -0.15 to -0.09 dB, met |
+| headroom, input at 0.75 and 1.05 V | 50 mV or more | not a corner of the row | | 31.2 mV at slow_cold_low_rc: pending |
+| output noise, 1 kHz to 200 MHz, each code | 300 uVrms or less | 232.7 uVrms (code 00) | met | 279.6 uVrms at slow_hot_low_rc, met |
+| phase margin of the four followers | 55 degrees or more | 60.4 degrees | met | 57.95 degrees at slow_hot_low_rc, met |
+| bias settled after ramps, dips and pd falling | 5 us or less | 2.84 us | met | 4.57 us at slow_hot_low_rc, met |
+| bias settled after a 100 us ramp (slow_cold only) | 5 us or less | | | 0 us, met |
+| band change, twelve changes from power-up | 1 us or less | 0 us | met | 0 us at every corner, met |
+| supply current, pd low, each code | 6.8 mA or less | 5.13 mA | met | tt only |
+| supply current, pd high | 1 uA or less | 0.31 uA | met | 0.55 uA at fast_hot_low_rc against 10 uA, met |
+| noise power over 4kT Gm, new transconductor against the biquad's OTA | 0.5 or less | 0.457 and 0.471 | met | 0.423 and 0.449 at slow_cold, met |
+| model f0 against the cascade | 5% or less | not built | | pending |
+
+The band change row reads 0 us because out, with the input at vcm, never leaves 20 mV of its new value after
+any of the twelve changes: the charge that the banks inject moves it by 11.1 to 15.7 mV at most over the corners
+(the band bench's step_mv in run E). The planted fault
+pd_disables_startup is caught by bias_settle in run E. bank_bits_swapped is caught by band_ratio at tt on a
+patched copy (22.97% against 2.04%), but signoff judges a fault only where its row passes without it, so it stands
+pending until band_ratio holds at every corner.
+
+Each bench's time in run E, summed over its runs (the runs share 8 cores, so the rows took 521 s):
+
+| bench | runs | summed | longest run |
+|---|---|---|---|
+| ac | 217 | 1137 s | 16 s |
+| tone | 42 | 1081 s | 38 s |
+| tone_section | 7 | 201 s | 32 s |
+| noise | 28 | 206 s | 10 s |
+| stability | 7 | 59 s | 10 s |
+| startup | 15 | 596 s | 96 s |
+| band | 7 | 483 s | 77 s |
+| supply | 8 | 137 s | 23 s |
+| headroom | 8 | 45 s | 7 s |
+| transconductor | 2 | 57 s | 29 s |
 
 ## Getting started
 
 Required tools: `signoff` (the project's sign-off command), ngspice, xschem, Magic, netgen, KLayout (with its
 Python module for the layout plot), make, python3 and the sky130A PDK under `$PDK_ROOT`. Only a `signoff run`
-whose last line is `SIGNOFF PASS` is signed off. In run D both configurations end in SIGNOFF PASS. The project's
-own aims that are not met stand in `signoff/pending`, which `make test` prints.
+whose last line is `SIGNOFF PASS` is signed off. In run D both of the biquad's configurations end in SIGNOFF PASS;
+since then the biquad has two project rows for an input off vcm that it misses at some corners, and Hosbiq4 rows
+that miss away from tt. Every row, fault and aim that is not met stands in `signoff/pending` with its figure, and
+`make test` prints that list; a configuration whose only failures are listed there ends in SIGNOFF OPEN.
 
 On a fresh machine these two commands do all the set-up they need (a Python environment in build/venv):
 
 | command | what it does |
 |---|---|
-| `make typical` | the main job: builds the netlist and the layout, and runs every bench of the filter once at tt on its extraction, printing its figures |
-| `make test` | the tests: measurement tests (pytest), then `signoff run` on each configuration in signoff/, then prints the pending list |
+| `make typical` | the main job: builds both netlists and the biquad's layout, runs every bench of the biquad once at tt on its extraction and every bench of Hosbiq4 once at tt on its schematic (without mismatch samples), prints their figures, and fails at the end if a row missed |
+| `make test` | the tests: measurement tests (pytest), then `signoff run` on each configuration in signoff/ (hosbiq, hosbiq4, hosbiq_layout), then prints the pending list |
 
 Other targets: `make layout` draws the filter into build/layout/hosbiq.gds, `make budget` prints the f0 error budget,
 `make plots` redraws the plots above from the last whole signoff run and the built layout, `make crossings` runs
 doc/crossings.md again (outside CI, about 40 minutes on 8 cores), `make records` runs doc/records.md and its plots
 again (outside CI, about 10 minutes), `make datasheet RUN='run D' RUN_COMMIT=cc419b6` writes doc/datasheet.rst
-from the last whole signoff run, and `make schematics` types out the xschem leaves again from cells/.
+from the last whole signoff run, `make schematics` types out the xschem leaves again from cells/, and `make netlist4`
+writes Hosbiq4's top from tools/cascade_top.py and joins it with its leaves into build/netlist/hosbiq4.spice.
+`python3 tools/tune_cascade.py ROUNDS` places the capacitor units again from the ac bench at tt, and
+`bash tools/make_fault.sh` writes the planted faults again from the sources.
 
 ## How it is built
 
@@ -162,14 +283,16 @@ from the last whole signoff run, and `make schematics` types out the xschem leav
 |---|---|
 | cells/ | the leaf blocks as hand-written SPICE subcircuits, each device with the reason for its size |
 | xschem/ | the leaf schematics, typed out from cells/ by tools/schematic.py, netlisted by xschem |
-| spice/ | the top level (hosbiq.spice), hand-written: bias, two OTAs, two followers, C1, C2, R1 |
+| spice/ | the biquad's top (hosbiq.spice), hand-written: bias, two OTAs, two followers, C1, C2, R1; Hosbiq4's section (section.spice, hand-written) and its top (hosbiq4.spice, written by tools/cascade_top.py) |
 | layout/ | one Magic script per drawn block (bias, ota, ota2, follower, output_follower, and passives for C1, C2 and R1) and the top (hosbiq.tcl), all with the kit's device generators. The blocks share their met4 pads, power straps and move to the origin through access.tcl |
-| benches/ | testbenches of the filter (ac, tone, noise, stability, startup, ota_supply, and fold_current for the crossings) and of each block (blocks/) |
-| hosbiq/ | the error budget, the raw-file reader, the measurements that turn waveforms into figures, the model of the filter (model.py) and its block benches (blocks.py) |
-| signoff/ | the configurations (hosbiq.toml for the rows, hosbiq_layout.toml for the drawing), the locked limits and the pending list |
+| benches/ | testbenches of the biquad (ac, tone, tone_offset, noise, stability, startup, ota_supply, and fold_current for the crossings), of Hosbiq4 (hosbiq4/: ac, tone, tone_section, noise, stability, startup, band, supply) and of each block (blocks/, with the transconductor bench that compares the new cells with the biquad's OTAs) |
+| hosbiq/ | the error budget, the raw-file reader, the measurements that turn waveforms into figures (figures.py for the biquad; figures4.py, cascade.py with the fourth-order fit and band.py for Hosbiq4; headroom.py for both), the model of the biquad (model.py) and its block benches (blocks.py) |
+| signoff/ | the configurations (hosbiq.toml for the biquad's rows, hosbiq_layout.toml for its drawing, hosbiq4.toml for the cascade's rows), the locked limits and the pending list |
 | tests/ | pytest cases of the measurements and tools, and the planted faults |
+| tools/ | the generators: typed-out schematics (schematic.py), Hosbiq4's top (cascade_top.py) and its capacitor placement (tune_cascade.py), the planted faults (make_fault.sh), the crossings, the records and the datasheet |
 | doc/ | the datasheet, design notes, the design review table, the figures by corner, the crossings, the long records and the plots |
 
 The Makefile netlists each schematic with xschem and joins the five leaves with the top into
 build/netlist/hosbiq.spice, the schematic that LVS compares, and runs the Magic scripts into
-build/layout/hosbiq.gds, whose extraction signoff simulates.
+build/layout/hosbiq.gds, whose extraction signoff simulates. Hosbiq4's leaves, section and top are joined into
+build/netlist/hosbiq4.spice, which signoff simulates as it stands until the cascade is drawn.
