@@ -201,9 +201,9 @@ the gate line pg, which carries every pfet mirror unit, follows vdd back up and 
 zero-current state. A fourth pull-up on the detector's sense node (XMdr, 0.42/2, gate on d2) now lifts sense
 whenever the K side is down, whatever n1 holds, and draws under 25 nA in use; it is drawn in layout/bias.tcl
 beside the detector. The start-up bench runs two dips (1 us to 0 V and to 1.0 V, 10 ns edges) in its 10 ns
-instance at every corner. Single-corner ``signoff sim`` runs of the startup bench on the drawn biquad's extraction,
-one per corner: the dips settle 1.30 to 1.95 us after the supply returns (up to 7.38 us before the fix), and the
-worst bias_settle over ramps and dips is 2.70 us (slow_hot, 10 ns ramp). The cascade's bias (bias4) has the same
+instance at every corner. Single-corner ``signoff sim`` runs of the startup bench on the drawn biquad's extraction
+gave up to 7.38 us before the fix; in run F (``bash .ci/run`` on commit 75a3814) the dips settle 1.30 to 1.95 us
+after the supply returns, and the worst bias_settle over ramps and dips is 2.70 us (slow_hot, 10 ns ramp). The cascade's bias (bias4) has the same
 pull-up.
 
 The transconductor of both products

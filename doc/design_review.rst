@@ -10,7 +10,9 @@ whose figures are in doc/crossings.md. Run D, ``make test`` on commit cc419b6 wi
 long records in place, repeated every figure of run B and ended in SIGNOFF PASS for both configurations.
 Rows 21 to 27 are the seven findings of the review of the cascade's plan, and rows 28 and 29 the two repairs to
 the drawn biquad that a later review asked for. "Run E" is a whole ``signoff run signoff/hosbiq4.toml`` of the
-cascade's schematic, whose figures are in the README.
+cascade's schematic, whose figures are in the README. "Run F" is ``bash .ci/run`` on commit 75a3814 in a clean
+clone: hosbiq ended in SIGNOFF OPEN with only its two rows for an input off vcm failing, hosbiq_layout in SIGNOFF
+PASS, and hosbiq4 in SIGNOFF OPEN with every figure of run E repeated.
 
 .. list-table::
    :header-rows: 1
@@ -241,8 +243,8 @@ cascade's schematic, whose figures are in the README.
      - XMdr pulls the detector's sense node up whenever the K side is down, whatever n1 holds; drawn in
        layout/bias.tcl. The start-up bench adds dips to 0 V and to 1.0 V at every corner.
      - Row bias_settle of signoff/hosbiq.toml on the drawn filter's extraction; fault startup_never_conducts.
-       Single-corner runs of the startup bench at each corner: dips settle 1.30 to 1.95 us after the return,
-       worst of ramps and dips 2.70 us. tests/test_measure.py (dips settle from the supply's return, a dead dip
+       Run F: dips settle 1.30 to 1.95 us after the return, worst of ramps and dips 2.70 us (slow_hot, 10 ns
+       ramp); fault startup_never_conducts caught. tests/test_measure.py (dips settle from the supply's return, a dead dip
        never settles, a missing dip fails).
    * - 29
      - Repair 2: the datasheet allowed the input within 10 mV of vcm, which a TIA's output does not hold.
@@ -251,5 +253,5 @@ cascade's schematic, whose figures are in the README.
        datasheet and README say what is met. The biquad keeps its transconductor until the new one is drawn
        into it.
      - Rows thd_input_offset (tone_offset bench, every corner) and headroom_input_range (input at 0.75 and
-       1.05 V) of signoff/hosbiq.toml, pending: at slow_cold -37.82 dB 50 mV under vcm; 34.7 mV at
-       slow_hot_low_rc with the input at 0.75 V (single-corner runs of the drawn biquad).
+       1.05 V) of signoff/hosbiq.toml, pending. Run F on the drawn biquad: -37.82 dB at slow_cold 50 mV under
+       vcm, the other thirteen cases met; 34.7 mV at slow_hot_low_rc with the input at 0.75 V.

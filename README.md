@@ -5,8 +5,8 @@ transimpedance stage and the ADC of the management channel:
 
 | product | what it is | state |
 |---|---|---|
-| Hosbiq | second-order Butterworth low-pass near 40 MHz, one VDBA-C biquad | drawn; every row of its specification met on the extraction in run D; the start-up repaired against supply dips since; two project rows for an input 50 mV off vcm pending |
-| Hosbiq4 | fourth-order Butterworth cascade of two such sections, four bands (40, 20, 13.3 and 10 MHz) and power-down | every block as transistors on its schematic, met at tt (run E); not drawn yet, corners pending |
+| Hosbiq | second-order Butterworth low-pass near 40 MHz, one VDBA-C biquad | drawn; every row of its specification met on the extraction in runs D and F, the start-up repaired against supply dips in between; two project rows for an input 50 mV off vcm pending |
+| Hosbiq4 | fourth-order Butterworth cascade of two such sections, four bands (40, 20, 13.3 and 10 MHz) and power-down | every block as transistors on its schematic, every row met at tt (runs E and F); not drawn yet, rows missed at other corners pending |
 
 ## Hosbiq
 
@@ -143,7 +143,7 @@ extracted filter's two-tone transient, its group delay within 0.6% up to 20 MHz 
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | substrate and ground |
 | vcm | input | 0.9 V common-mode reference. It feeds N2 and the return of R1, so it carries R1's signal current |
-| in | input | signal within 50 mV of vcm. With the input 50 mV under vcm, THD is -37.8 dB at slow_cold and the headroom at 0.75 V is short at three corners (single-corner runs; signoff/pending) |
+| in | input | signal within 50 mV of vcm. With the input 50 mV under vcm, THD is -37.8 dB at slow_cold and the headroom at 0.75 V is short at three corners (run F; signoff/pending) |
 | out | output | W2, drives the ADC and 1 pF |
 
 ### Start-up after supply dips and an input off vcm
@@ -151,12 +151,17 @@ extracted filter's two-tone transient, its group delay within 0.6% up to 20 MHz 
 A return from a supply dip is a supply ramp, and the bias_settle row allows 5 us after it. The start-up bench
 also runs two 1 us dips of vdd (to 0 V and to 1.0 V, 10 ns edges) from the operating point at every corner, and
 the bias takes a fourth pull-up on its start-up detector, gated by d2, so that it restarts from any state that a dip
-leaves (doc/design_notes.rst). Single-corner runs of the startup bench on the drawn biquad's extraction: the dips
-settle 1.30 to 1.95 us after the supply returns (up to 7.38 us before), and the worst of ramps and dips is 2.70 us.
+leaves (doc/design_notes.rst). In run F (`bash .ci/run` on commit 75a3814, under Hosbiq4's results), on the drawn
+biquad's extraction, the dips settle 1.30 to 1.95 us after
+the supply returns (single-corner runs before the fix gave up to 7.38 us), and the worst of ramps and dips is
+2.70 us (slow_hot, 10 ns ramp).
+
 Two project rows take the input 50 mV off vcm, as a TIA's output may sit: THD with the input's DC 50 mV above
 and below vcm at every corner (thd_input_offset), and headroom with the input at 0.75 and 1.05 V at the headroom
-corners (headroom_input_range). The drawn biquad misses both at some corners (at slow_cold, 50 mV under vcm gives
--37.8 dB), and they stand in signoff/pending until the quieter transconductor of Hosbiq4 is drawn into it.
+corners (headroom_input_range). In run F the drawn biquad misses THD only at slow_cold 50 mV under vcm (-37.82 dB;
+the other thirteen cases -42.13 to -55.36 dB), and headroom with the input at 0.75 V at slow_cold_low_rc (49.9 mV),
+slow_hot_low_rc (34.7 mV) and fast_hot_low_rc (46.5 mV). Both rows stand in signoff/pending until the quieter
+transconductor of Hosbiq4 is drawn into it.
 
 ## Hosbiq4
 
@@ -236,6 +241,12 @@ any of the twelve changes: the charge that the banks inject moves it by 11.1 to 
 pd_disables_startup is caught by bias_settle in run E. bank_bits_swapped is caught by band_ratio at tt on a
 patched copy (22.97% against 2.04%), but signoff judges a fault only where its row passes without it, so it stands
 pending until band_ratio holds at every corner.
+
+Run F is `bash .ci/run` on commit 75a3814 in a clean clone with an empty HOME: it repeated every figure of run E,
+the biquad ended in SIGNOFF OPEN with only its two rows for an input off vcm failing, and the drawing in SIGNOFF
+PASS. It took 1942 s (32.4 minutes) on 8 cores, over the 30-minute aim, which stands in signoff/pending (ci_time):
+signoff printed 896 s for the biquad's rows and 380 s for its faults, 462 s and 119 s for Hosbiq4's, and about
+130 s for the drawing's checks.
 
 Each bench's time in run E, summed over its runs (the runs share 8 cores, so the rows took 521 s):
 
