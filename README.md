@@ -244,9 +244,10 @@ pending until band_ratio holds at every corner.
 
 Run F is `bash .ci/run` on commit 75a3814 in a clean clone with an empty HOME: it repeated every figure of run E,
 the biquad ended in SIGNOFF OPEN with only its two rows for an input off vcm failing, and the drawing in SIGNOFF
-PASS. It took 1942 s (32.4 minutes) on 8 cores, over the 30-minute aim, which stands in signoff/pending (ci_time):
-signoff printed 896 s for the biquad's rows and 380 s for its faults, 462 s and 119 s for Hosbiq4's, and about
-130 s for the drawing's checks.
+PASS. It took 1942 s (32.4 minutes) on 8 cores, over the 30-minute aim: signoff printed 896 s for the biquad's rows
+and 380 s for its faults, 462 s and 119 s for Hosbiq4's, and about 130 s for the drawing's checks. Run G, the same
+on commit a39e507 (documents and the pending list only), ended alike in 1762 s (29.4 minutes), so the aim is met
+only within the spread between runs, and it stays in signoff/pending (ci_time).
 
 Each bench's time in run E, summed over its runs (the runs share 8 cores, so the rows took 521 s):
 
