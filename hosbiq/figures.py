@@ -73,6 +73,15 @@ def noise(folder):
     return {"dc_gain_db": gain, "out_uvrms": total * 1e6}
 
 
+def follower_loop(voltage, current, name):
+    """A follower's loop gain from the double injection's two runs, its phase margin and unity-gain frequency."""
+    loop = measure.loop_gain_tian(
+        (voltage[f"v({name}_out)"], voltage[f"v({name}_inn)"]),
+        (-current[f"i(vprobe_{name})"], np.ones(len(current.scale))))
+    margin, frequency = measure.phase_margin(voltage.scale.real, loop)
+    return loop, margin, frequency
+
+
 def stability(folder):
     figures = {}
     plots = raw.read(folder / "stability.raw")
@@ -81,10 +90,7 @@ def stability(folder):
         raise raw.RawError(f"stability.raw holds {len(runs)} AC plots, not 4 (two runs for each follower)")
     margins, unity = [], []
     for name, (voltage, current) in zip(("w1", "w2"), (runs[0:2], runs[2:4])):
-        loop = measure.loop_gain_tian(
-            (voltage[f"v({name}_out)"], voltage[f"v({name}_inn)"]),
-            (-current[f"i(vprobe_{name})"], np.ones(len(current.scale))))
-        margin, frequency = measure.phase_margin(voltage.scale.real, loop)
+        loop, margin, frequency = follower_loop(voltage, current, name)
         margins.append(margin)
         unity.append(frequency)
         figures[f"{name}_loop_gain_dc"] = float(np.abs(loop[0]))

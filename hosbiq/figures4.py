@@ -8,11 +8,10 @@ import sys
 import numpy as np
 
 from . import cascade, measure, raw
-from .figures import inner, run_bench
+from .figures import follower_loop, inner, noise, run_bench
 
 F0_HZ = 40e6
 TONE_HZ = 4e6
-NOISE_BAND_HZ = (1e3, 200e6)
 FOLLOWERS = ("w1a", "w2a", "w1b", "w2b")
 
 
@@ -84,27 +83,13 @@ def tone_section(folder):
     }
 
 
-def noise(folder):
-    plots = raw.read(folder / "noise.raw")
-    transfer_plot = raw.find(plots, "AC Analysis")
-    gain = measure.check_dc_gain(transfer_plot.scale.real, transfer_plot["v(out)"] / transfer_plot["v(drive)"])
-    spectrum = raw.find(plots, "Noise Spectral Density")
-    density = np.abs(spectrum["onoise_spectrum"])
-    total = measure.integrated_noise(spectrum.scale.real, density, *NOISE_BAND_HZ)
-    return {"dc_gain_db": gain, "out_uvrms": total * 1e6}
-
-
 def stability(folder):
     runs = [plot for plot in raw.read(folder / "stability.raw") if plot.name.lower().startswith("ac analysis")]
     if len(runs) != 2 * len(FOLLOWERS):
         raise raw.RawError(f"stability.raw holds {len(runs)} AC plots, not {2 * len(FOLLOWERS)}")
     figures = {"pm_deg": [], "ugf_mhz": []}
     for index, name in enumerate(FOLLOWERS):
-        voltage, current = runs[2 * index], runs[2 * index + 1]
-        loop = measure.loop_gain_tian(
-            (voltage[f"v({name}_out)"], voltage[f"v({name}_inn)"]),
-            (-current[f"i(vprobe_{name})"], np.ones(len(current.scale))))
-        margin, frequency = measure.phase_margin(voltage.scale.real, loop)
+        _, margin, frequency = follower_loop(runs[2 * index], runs[2 * index + 1], name)
         figures["pm_deg"].append(margin)
         figures["ugf_mhz"].append(frequency / 1e6)
         figures[f"{name}_pm_deg"] = margin
