@@ -6,8 +6,10 @@ table into tools/cascade_top.py, rebuilds the netlist, runs the ac bench at tt w
 capacitor so that both sections' fitted poles reach F_TARGET_HZ / (1 + code) and their Q the Butterworth values.
 A section's pole frequency goes as 1/sqrt(C1 C2) and its Q as sqrt(C2/C1), so C1 scales by (f/ft)(Q/Qt) and C2 by
 (f/ft)(Qt/Q). The four codes give four totals for three unknowns (base, band0, band1), an open bank counted at
-OPEN_LOAD of its units, solved by least squares on each code's relative error and
-rounded to coarse and fine units. The table is the generator's input; the run that placed it is named in the README.
+OPEN_LOAD of its units, solved by least squares on each code's relative error (code 00 weighted ten times) and
+rounded to coarse and fine units. The rounds do not settle on their own: the table alternates between placements,
+and the table that stands in tools/cascade_top.py took a last step by hand from the last round's figures
+(doc/design_notes.rst, "The band's pole frequencies did not follow 1/C").
 """
 import importlib.util
 import re
