@@ -247,7 +247,11 @@ the biquad ended in SIGNOFF OPEN with only its two rows for an input off vcm fai
 PASS. It took 1942 s (32.4 minutes) on 8 cores, over the 30-minute aim: signoff printed 896 s for the biquad's rows
 and 380 s for its faults, 462 s and 119 s for Hosbiq4's, and about 130 s for the drawing's checks. Run G, the same
 on commit a39e507 (documents and the pending list only), ended alike in 1762 s (29.4 minutes), so the aim is met
-only within the spread between runs, and it stays in signoff/pending (ci_time).
+only within the spread between runs. Run H, the same on commit b7173b6 (figure code and a docstring only), repeated
+every verdict and every failing figure but took 3061 s (51.0 minutes): signoff printed 1294 s for the biquad's rows
+and 700 s for its faults, 819 s and 158 s for Hosbiq4's. Hosbiq4's ngspice runs summed 6174 s against run E's
+3957 s (1.07 to 1.77 times by bench), and the biquad's tone, start-up and offset tone benches 1.44 to 1.66 times
+run F's: the same work on a slower machine. The aim is not met, and it stays in signoff/pending (ci_time).
 
 Each bench's time in run E, summed over its runs (the runs share 8 cores, so the rows took 521 s):
 
