@@ -73,14 +73,9 @@ def tone(folder):
 
 
 def tone_section(folder):
-    plot = raw.find(raw.read(folder / "tone.raw"), "Transient Analysis")
-    time = plot.scale.real
-    source = plot["v(in)"].real
-    frequency = tone_frequency(time, source)
-    return {
-        "thd_b_db": measure.thd_db(time, plot["v(out)"].real, frequency),
-        "gain_b_db": measure.tone_gain_db(time, plot["v(out)"].real, source, frequency),
-    }
+    """Section B alone: the cascade's tone figures of its out, under the section's names."""
+    figures = tone(folder)
+    return {"thd_b_db": figures["thd_db"], "gain_b_db": figures["gain_db"]}
 
 
 def stability(folder):

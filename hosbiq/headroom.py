@@ -144,7 +144,8 @@ def main(argv=None):
                 print(f"Error: no conducting device in {stage}")
                 return 1
             worst = min(inside, key=inside.get)
-            label = stage.replace("x", "").replace(".", "_")
+            # each instance name less its x, joined by _: xa.xota1 gives a_ota1
+            label = "_".join(part[1:] for part in stage.split("."))
             print(f"margin_{label}_mv = {inside[worst] * 1e3:.1f}")
             print(f"worst device of {label}: {worst}")
     else:

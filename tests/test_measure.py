@@ -1,5 +1,6 @@
 import math
 import shutil
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,8 @@ import pytest
 from hosbiq import figures, measure, raw
 
 CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(CASES))
+from make_cases import write_ascii  # noqa: E402
 
 
 def biquad(frequency, f0, q, gain=1.0):
@@ -110,15 +113,7 @@ def test_dead_bias_never_settles():
 # start-up with supply dips: a 10 ns ramp, then each dip case from the operating point
 
 def write_raw(path, plotname, names, columns):
-    lines = [f"Title: {path.stem}", "Date: none", f"Plotname: {plotname}", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}", "Variables:"]
-    kinds = ["time"] + ["voltage"] * (len(names) - 1)
-    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
-    lines.append("Values:")
-    for point in range(len(columns[0])):
-        lines += [f" {point}\t{column[point]:.15e}" if index == 0 else f"\t{column[point]:.15e}"
-                  for index, column in enumerate(columns)]
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text(write_ascii(path, plotname, names, columns))
 
 
 def write_dips(folder, dead=()):

@@ -14,11 +14,12 @@ FINE_SIDE = 4.0
 
 # (coarse, fine) units of the base and of the banks on band0 and band1
 CAPACITORS = {
-    "c1a": {"node": "z1a", "base": (5, 9), "band0": (5, 18), "band1": (10, 18)},
-    "c2a": {"node": "z2a", "base": (2, 11), "band0": (1, 25), "band1": (3, 27)},
-    "c1b": {"node": "z1b", "base": (2, 14), "band0": (1, 16), "band1": (3, 24)},
-    "c2b": {"node": "z2b", "base": (3, 8), "band0": (6, 5), "band1": (10, 18)},
+    "c1a": {"base": (5, 9), "band0": (5, 18), "band1": (10, 18)},
+    "c2a": {"base": (2, 11), "band0": (1, 25), "band1": (3, 27)},
+    "c1b": {"base": (2, 14), "band0": (1, 16), "band1": (3, 24)},
+    "c2b": {"base": (3, 8), "band0": (6, 5), "band1": (10, 18)},
 }
+
 
 def mim(name, side):
     return f"XC{name} top vss sky130_fd_pr__cap_mim_m3_1 W={side:g} L={side:g} MF=1 m=1"

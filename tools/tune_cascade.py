@@ -63,7 +63,7 @@ def run_ac():
 def write_table(table):
     text = GENERATOR.read_text()
     body = "CAPACITORS = {\n" + "".join(
-        f'    "{name}": {{"node": "{entry["node"]}", "base": {tuple(entry["base"])}, '
+        f'    "{name}": {{"base": {tuple(entry["base"])}, '
         f'"band0": {tuple(entry["band0"])}, "band1": {tuple(entry["band1"])}}},\n' for name, entry in table.items()) + "}"
     start = text.index("CAPACITORS = {")
     end = text.index("\n}", start) + 2
@@ -93,19 +93,23 @@ def step(table, figures):
     return new
 
 
+def poles(figures):
+    """Each section's fitted pole frequency and Q at each code, on one line."""
+    return ", ".join(f"{s}{c} {figures[f'f{s}_c{c}_mhz']:.2f} MHz Q {figures[f'q{s}_c{c}']:.3f}"
+                     for s in "ab" for c in range(4))
+
+
 def main():
     rounds = int(sys.argv[1]) if len(sys.argv) > 1 else 3
     table = {name: dict(entry) for name, entry in load_generator().CAPACITORS.items()}
     for number in range(rounds):
         figures = run_ac()
-        print(f"round {number}: " + ", ".join(
-            f"{s}{c} {figures[f'f{s}_c{c}_mhz']:.2f} MHz Q {figures[f'q{s}_c{c}']:.3f}" for s in "ab" for c in range(4)))
+        print(f"round {number}: {poles(figures)}")
         table = step(table, figures)
         write_table(table)
         print({name: (entry["base"], entry["band0"], entry["band1"]) for name, entry in table.items()})
     figures = run_ac()
-    print("last: " + ", ".join(
-        f"{s}{c} {figures[f'f{s}_c{c}_mhz']:.2f} MHz Q {figures[f'q{s}_c{c}']:.3f}" for s in "ab" for c in range(4)))
+    print(f"last: {poles(figures)}")
     return 0
 
 
