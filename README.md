@@ -251,7 +251,10 @@ only within the spread between runs. Run H, the same on commit b7173b6 (figure c
 every verdict and every failing figure but took 3061 s (51.0 minutes): signoff printed 1294 s for the biquad's rows
 and 700 s for its faults, 819 s and 158 s for Hosbiq4's. Hosbiq4's ngspice runs summed 6174 s against run E's
 3957 s (1.07 to 1.77 times by bench), and the biquad's tone, start-up and offset tone benches 1.44 to 1.66 times
-run F's: the same work on a slower machine. The aim is not met, and it stays in signoff/pending (ci_time).
+run F's: the same work on a slower machine. Run I, the same on commit 92f658c (measurement and tool code
+rearranged, no figure changed), ended alike in 2805 s (46.7 minutes): signoff printed 1292 s and 526 s for the
+biquad's rows and faults, 688 s and 198 s for Hosbiq4's. The aim is not met, and it stays in signoff/pending
+(ci_time).
 
 Each bench's time in run E, summed over its runs (the runs share 8 cores, so the rows took 521 s):
 
