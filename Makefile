@@ -76,7 +76,7 @@ typical: setup netlist netlist4 layout
 	@status=0; \
 	for bench in ac tone tone_offset noise stability startup ota_supply model; do \
 	  signoff sim signoff/hosbiq.toml $$bench --corner tt || status=1; done; \
-	for bench in ac tone tone_section noise stability startup band supply transconductor; do \
+	for bench in ac tone tone_section noise stability startup wake band supply transconductor model4; do \
 	  signoff sim signoff/hosbiq4.toml $$bench --corner tt --samples 0 || status=1; done; \
 	exit $$status
 

@@ -2,6 +2,8 @@
 
 .param vdd=1.8 vcm=0.9 ramp=10n
 .csparam stop_time={ramp + 10u}
+* a slow ramp takes longer steps: the bias follows it, and settles within the first microsecond after it
+.csparam max_step={max(10n, ramp / 1000)}
 .csparam supply={vdd}
 
 * The dips run only in the 10 ns instance, to keep the slow ramps short. Each starts from the operating point,
@@ -24,7 +26,7 @@ xdut vdd 0 vcm in out hosbiq
 set num_threads=1
 op
 write op.raw v(xdut.xbias.rb)
-tran 1n $&stop_time 0 10n uic
+tran 1n $&stop_time 0 $&max_step uic
 write startup.raw v(vdd) v(xdut.xbias.rb) i(vsupply)
 
 * dips to 0 V and to 1.0 V, vcm and the input held

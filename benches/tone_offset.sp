@@ -14,7 +14,7 @@ xdut vdd 0 vcm in out hosbiq
 
 .control
 set num_threads=1
-tran 0.5n 2.5u 0 0.5n
+tran 1n 2.5u 0 1n
 write tone.raw v(out) v(in)
 .endc
 

@@ -172,14 +172,14 @@ XMoffn n1 pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad='int((nf+1)/2) * 
 
 * ready
 
-* delay source: 1/80 of a mirror unit, about 0.17 uA at tt
-XMt t pg vdd vdd sky130_fd_pr__pfet_01v8 L=16 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* delay source: a mirror unit's finger at a quarter of its width, 1/16 of the unit, so the delay tracks the bias
+XMt t pg vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * delay reset: empties the capacitor while the start-up runs
 XMts t sense vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * delay reset: empties the capacitor at once when pd rises
 XMtp t pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* delay capacitor: about 1 pF, so ready follows the settled bias by 1 to 1.5 us at tt
-XCt t vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+* delay capacitor: about 1.5 pF, so ready rises 0.9 to 2.1 us after pd falls or the supply returns
+XCt t vss sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1 m=1
 * trigger: input pull-down, lower of two
 XMsn1 sn t vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * trigger: input pull-down, upper of two

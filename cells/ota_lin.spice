@@ -50,12 +50,26 @@ XCR replica vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 XM1 foldp inp srcp vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=80 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * pair: lvt 80/0.35 near weak inversion, 66 uA a side, low Vgs leaves the tail room at 0.75 V
 XM2 foldn inn srcn vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=80 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* degeneration leg: one unit a side, Gm 0.65 mS at tt
-XRS1 srcp tail vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
-* degeneration leg: one unit a side, Gm 0.65 mS at tt
-XRS2 srcn tail vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
-* lead: 0.75 pF across the degeneration cancels the fold and mirror lag at 40 MHz
-XCS srcp srcn sky130_fd_pr__cap_mim_m3_1 W=19.5 L=19.5 MF=1 m=1
+* degeneration leg: three short units a side, 667 Ohm, mostly head, whose value holds with temperature
+XRS1a srcp xrs1_1 vss sky130_fd_pr__res_high_po_2p85 L=0.7 mult=1 m=1
+* degeneration leg: three short units a side, 667 Ohm, mostly head, whose value holds with temperature
+XRS1b xrs1_1 xrs1_2 vss sky130_fd_pr__res_high_po_2p85 L=0.7 mult=1 m=1
+* degeneration leg: three short units a side, 667 Ohm, mostly head, whose value holds with temperature
+XRS1c xrs1_2 tail vss sky130_fd_pr__res_high_po_2p85 L=0.7 mult=1 m=1
+* degeneration leg: three short units a side, 667 Ohm, mostly head, whose value holds with temperature
+XRS2a srcn xrs2_1 vss sky130_fd_pr__res_high_po_2p85 L=0.7 mult=1 m=1
+* degeneration leg: three short units a side, 667 Ohm, mostly head, whose value holds with temperature
+XRS2b xrs2_1 xrs2_2 vss sky130_fd_pr__res_high_po_2p85 L=0.7 mult=1 m=1
+* degeneration leg: three short units a side, 667 Ohm, mostly head, whose value holds with temperature
+XRS2c xrs2_2 tail vss sky130_fd_pr__res_high_po_2p85 L=0.7 mult=1 m=1
+* The lead against the fold and mirror lag is gate oxide, not MIM. The lag comes from MOS capacitance, so a
+* MOS lead follows it when the MIM of C1 and C2 moves the pole frequency, and Q holds over the cap corners.
+* lead: 80/2 gate, in inversion, about 1.25 pF from each source to the shared gate
+XCSp srcp leadgate srcp vss sky130_fd_pr__nfet_01v8 L=2 W=80 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* lead: 80/2 gate, in inversion, about 1.25 pF from each source to the shared gate
+XCSn srcn leadgate srcn vss sky130_fd_pr__nfet_01v8 L=2 W=80 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* lead gate pull-up: 0.42/10 in triode, hundreds of kOhm, holds the gate at vdd and lets it follow the common mode
+XMLG leadgate vss vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * sources
 * pbias leg sink: one unit

@@ -66,20 +66,34 @@ XCR replica vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 XM1 foldp inp srcp vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=400 nf=40 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * pair: lvt 400/0.35 near weak inversion, 160 uA a side, low Vgs leaves the tail room at W1 = 0.75 V
 XM2 foldn inn srcn vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=400 nf=40 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* degeneration leg: one and a half units a side, F about 4, Gm 0.67 mS at tt
-XRS1 srcp leg1 vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
-* degeneration leg: one and a half units a side, F about 4, Gm 0.67 mS at tt
-XRS1h leg1 tail vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
-* degeneration leg: one and a half units a side, F about 4, Gm 0.67 mS at tt
-XRS1i leg1 tail vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
-* degeneration leg: one and a half units a side, F about 4, Gm 0.67 mS at tt
-XRS2 srcn leg2 vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
-* degeneration leg: one and a half units a side, F about 4, Gm 0.67 mS at tt
-XRS2h leg2 tail vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
-* degeneration leg: one and a half units a side, F about 4, Gm 0.67 mS at tt
-XRS2i leg2 tail vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
-* lead: 0.8 pF across the degeneration cancels the fold and mirror lag at 40 MHz
-XCS srcp srcn sky130_fd_pr__cap_mim_m3_1 W=20.3 L=20.3 MF=1 m=1
+* degeneration leg: five short units a side, 1 kOhm, mostly head, whose value holds with temperature
+XRS1a srcp xrs1_1 vss sky130_fd_pr__res_high_po_2p85 L=0.5 mult=1 m=1
+* degeneration leg: five short units a side, 1 kOhm, mostly head, whose value holds with temperature
+XRS1b xrs1_1 xrs1_2 vss sky130_fd_pr__res_high_po_2p85 L=0.5 mult=1 m=1
+* degeneration leg: five short units a side, 1 kOhm, mostly head, whose value holds with temperature
+XRS1c xrs1_2 xrs1_3 vss sky130_fd_pr__res_high_po_2p85 L=0.5 mult=1 m=1
+* degeneration leg: five short units a side, 1 kOhm, mostly head, whose value holds with temperature
+XRS1d xrs1_3 xrs1_4 vss sky130_fd_pr__res_high_po_2p85 L=0.5 mult=1 m=1
+* degeneration leg: five short units a side, 1 kOhm, mostly head, whose value holds with temperature
+XRS1e xrs1_4 tail vss sky130_fd_pr__res_high_po_2p85 L=0.5 mult=1 m=1
+* degeneration leg: five short units a side, 1 kOhm, mostly head, whose value holds with temperature
+XRS2a srcn xrs2_1 vss sky130_fd_pr__res_high_po_2p85 L=0.5 mult=1 m=1
+* degeneration leg: five short units a side, 1 kOhm, mostly head, whose value holds with temperature
+XRS2b xrs2_1 xrs2_2 vss sky130_fd_pr__res_high_po_2p85 L=0.5 mult=1 m=1
+* degeneration leg: five short units a side, 1 kOhm, mostly head, whose value holds with temperature
+XRS2c xrs2_2 xrs2_3 vss sky130_fd_pr__res_high_po_2p85 L=0.5 mult=1 m=1
+* degeneration leg: five short units a side, 1 kOhm, mostly head, whose value holds with temperature
+XRS2d xrs2_3 xrs2_4 vss sky130_fd_pr__res_high_po_2p85 L=0.5 mult=1 m=1
+* degeneration leg: five short units a side, 1 kOhm, mostly head, whose value holds with temperature
+XRS2e xrs2_4 tail vss sky130_fd_pr__res_high_po_2p85 L=0.5 mult=1 m=1
+* The lead against the fold and mirror lag is gate oxide, not MIM. The lag comes from MOS capacitance, so a
+* MOS lead follows it when the MIM of C1 and C2 moves the pole frequency, and Q holds over the cap corners.
+* lead: 86/2 gate, in inversion, about 1.34 pF from each source to the shared gate
+XCSp srcp leadgate srcp vss sky130_fd_pr__nfet_01v8 L=2 W=86 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* lead: 86/2 gate, in inversion, about 1.34 pF from each source to the shared gate
+XCSn srcn leadgate srcn vss sky130_fd_pr__nfet_01v8 L=2 W=86 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* lead gate pull-up: 0.42/10 in triode, hundreds of kOhm, holds the gate at vdd and lets it follow the common mode
+XMLG leadgate vss vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * sources
 * pbias leg sink: one unit
@@ -202,22 +216,18 @@ XMF1 mirror pcasc foldp foldp sky130_fd_pr__pfet_01v8 L=0.25 W=300 nf=60 ad='int
 XMF2 z pcasc foldn foldn sky130_fd_pr__pfet_01v8 L=0.25 W=300 nf=60 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * mirror
-* mirror diode: 96/0.3 keeps the mirror node under the fold's room at the output peak
-XMM1 mirror mirror degp vss sky130_fd_pr__nfet_01v8 L=0.3 W=96 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* mirror diode: 48/0.3 for a fast mirror node, its Vgs under the fold's room with two degeneration units
+XMM1 mirror mirror degp vss sky130_fd_pr__nfet_01v8 L=0.3 W=48 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * mirror output: matches the diode
-XMM2 z mirror degn vss sky130_fd_pr__nfet_01v8 L=0.3 W=96 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* mirror degeneration: three units a side, so the mirror's noise is mostly the resistors'
+XMM2 z mirror degn vss sky130_fd_pr__nfet_01v8 L=0.3 W=48 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* mirror degeneration: two units a side; with the narrower mirror its noise stays mostly the resistors'
 XRMpa degp xrmp1 vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
-* mirror degeneration: three units a side, so the mirror's noise is mostly the resistors'
-XRMpb xrmp1 xrmp2 vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
-* mirror degeneration: three units a side, so the mirror's noise is mostly the resistors'
-XRMpc xrmp2 vss vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
-* mirror degeneration: three units a side, so the mirror's noise is mostly the resistors'
+* mirror degeneration: two units a side; with the narrower mirror its noise stays mostly the resistors'
+XRMpb xrmp1 vss vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
+* mirror degeneration: two units a side; with the narrower mirror its noise stays mostly the resistors'
 XRMna degn xrmn1 vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
-* mirror degeneration: three units a side, so the mirror's noise is mostly the resistors'
-XRMnb xrmn1 xrmn2 vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
-* mirror degeneration: three units a side, so the mirror's noise is mostly the resistors'
-XRMnc xrmn2 vss vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
+* mirror degeneration: two units a side; with the narrower mirror its noise stays mostly the resistors'
+XRMnb xrmn1 vss vss sky130_fd_pr__res_high_po_2p85 L=4.6 mult=1 m=1
 * power-down clamp: pdb low takes the source gates to vdd, so they do not creep up through their diode
 XMoffb pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * power-down clamp: the cascode gates likewise

@@ -305,3 +305,256 @@ pfets that take pbias and pcasc to vdd while pdb (from the bias's pd inverter) i
 then rang in the supply current by about 0.5 uA, which moved the figure between -0.12 and 0.77 uA from one code to
 the next; the supply bench integrates with gear, and reads 0.32 to 0.36 uA at tt (single ``signoff sim`` runs of
 the supply bench at tt).
+
+Ready rose late when cold
+-------------------------
+The first ready delay charged 1 pF from a pfet 1 um wide and 16 um long on the bias gate line. That device carried
+about 0.18 uA at slow_cold, so ready rose 5.84 us after pd fell and every bank stayed closed until then. The wake
+bench (benches/hosbiq4/wake.sp: a 200 mVpp tone at 20 MHz at code 00, its gain read in 200 ns slices from 5 to 6 us
+after pd falls or after a 1 us supply dip to 0 V returns, against its gain before the event) read code 11's response
+there: 34.5 dB under the steady gain at slow_cold for both events (``signoff sim signoff/hosbiq4.toml wake
+--corner slow_cold``). The delay source is now a quarter of one finger of the mirror unit (2.5/8 um, 1/16 of the
+unit), so its current follows the bias as the stages' own currents do, and the capacitor is 27 um square (about
+1.5 pF). In scratch runs of the same deck without the tone at all seven corners, ready rose 0.93 (fast_cold) to
+2.07 us (slow_cold) after pd fell or the supply returned, while the bias node reached 1% of its final value 0.37 to
+2.80 us after the event. The wake bench at slow_cold then read 0.004 dB for both events, with a 0.5 ns and a 1 ns
+step alike. The delay still starts when the start-up detector lets go, and a supply dip resets it through the
+start-up, so ready falls with pd and with the supply.
+
+Benches started from power-up where no row needed it
+----------------------------------------------------
+The biquad's tone bench ran 6 us from power-up at a 0.25 ns step (236 s at slow_cold on the extraction) to serve
+three rows, although only function and function_typical read the gain after the supply ramp. THD is now read
+from a run that starts from the operating point (10 periods at 0.5 ns, as the offset tones), and the gain from a
+power-up run at 1 ns. Each tone from the operating point is refused when the output's mean sits more than 100 mV
+off the input's, which a filter left in a dead operating point gives. At slow_cold (``signoff sim
+signoff/hosbiq.toml tone``, and tone_offset, startup, on the extraction):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and figure
+     - before
+     - after
+     - wall time before and after
+   * - tone, THD
+     - -42.847 dB (power-up, 0.25 ns)
+     - -42.870 dB (operating point, 0.5 ns)
+     - 236 s, 100 to 129 s
+   * - tone, gain after power-up
+     - -0.041721 dB (0.25 ns)
+     - -0.041718 dB (1 ns); -0.041723 dB at 0.25 ns on the new deck
+     -
+   * - tone_offset, THD 50 mV under and over vcm
+     - -37.8185 and -48.985 dB (0.5 ns)
+     - -37.818 and -48.985 dB (1 ns)
+     - 70 s, 46 s
+   * - wake (Hosbiq4, schematic), gain change after pd and after the dip
+     - 0.0043 and 0.0034 dB (1 ns, run J)
+     - 0.0053 and 0.0018 dB (2 ns)
+     - 108 s for the longest run of run J, 69 s for both
+   * - startup, 100 us ramp, settle and idle current
+     - 0 us, 1.5005 mA (10 ns largest step)
+     - 0 us, 1.5005 mA (100 ns largest step, a thousandth of the ramp)
+     - 106 s, 14 s
+
+Every change is well inside a tenth of its row's margin. The biquad's start-up fault now aims at
+function_typical, one power-up tone at tt: on a patched copy it read -39.75 dB against the row's -1 dB (``signoff
+sim signoff/hosbiq.toml tone --corner tt`` on the copy), and OTA2's half degeneration aims at peaking, which it
+takes to 1.37 dB at fast_cold (the model fault's runs, above), in place of the f0 row's 150 mismatch runs.
+
+The cascade's model, and why section B's Q spreads
+--------------------------------------------------
+The biquad's model benched its OTAs with their outputs held at the common mode, and such a bench does not give a
+block's phase in place: OTA2 read +0.31 degrees at 40 MHz on it and -8.3 degrees in section B. hosbiq/blocks4.py
+therefore measures every block inside the real cascade, from the netlist's own cells and wiring at each code.
+Each section's loop and the link between the sections are opened at OTA1's inputs, each opened input follows its
+net at DC through 1 GH and takes its AC through 1 F, and ammeters at Z1 and Z2 give each OTA's Gm held and under
+its load, its output admittance, each follower's gain under its real load and its input admittance, the arrays,
+R1, OTA1's input coupling and W2's output impedance. A first cut that left out the coupling through OTA1's inputs,
+W2's output impedance and the 100 Ohm source put section A's pole 2.6% off and 1/Q_B 0.018 off. With them the
+model (hosbiq/model4.py) reproduces the cascade's -3 dB frequency within 0.0075% at every corner and code, and
+each section's 1/Q within 0.001 (section A) and 0.0002 (section B) at code 00 at all seven corners (``signoff
+sim signoff/hosbiq4.toml model4`` at each corner, on the cells with the MOS lead below). Because every block is
+measured in place, the model_f0 row sits far inside its 5% and flags a broken model rather than a slow drift.
+
+The split reads the roots of each loop's determinant at the pole frequency, one block at a time. For section B at
+tt the ideal section (R1, the MIM capacitance at the code, each Gm at the pole) gives 1/Q = 1/1.051; the W1 and W2
+followers take 0.058 and 0.047 off 1/Q, the loads at Z2 (354 fF of open banks, 234 fF of W2's input, 126 fF of
+OTA2's output) take 0.047, 0.050 and 0.016, OTA2's lag 0.016, and the C1b banks and OTA1 give back 0.033 and 0.030:
+all blocks together take 0.140, for a loop Q of 1.234. Of OTA2's -8.3 degrees in place, 6.4 are this extra
+capacitance at Z2, not lag.
+
+The two sections are built from the same cells and each block moves 1/Q by nearly the same absolute amount in
+both. Between the hot and cold corners of one R and C corner the OTAs make the difference: cold, both lag more at
+the pole (at slow_cold_low_rc OTA1 -0.72 and OTA2 -3.12 degrees, against +0.61 and -1.69 at slow_hot_low_rc), which
+lowers 1/Q_B by 0.067, of which the ideal part gives back 0.029. The followers add the part that follows f0: W1
+lags 2.25 degrees at 28.7 MHz and 3.53 at 52 MHz, and the two followers take 0.09 off 1/Q_B at slow_hot and 0.13
+at slow_cold_low_rc. The same shift of 1/Q moves Q_B (1/Q near 0.8) about twice as much in proportion as Q_A (1/Q
+near 1.5), because dQ/Q = -Q d(1/Q), and section B also carries the output follower's input and the larger open
+bank load on C2b, which put its Q higher where the same shifts weigh more. The loops' own Qs span 1.17 to 1.33
+(B) and 0.634 to 0.683 (A). The ac bench's fourth-order fit with its free delay gives section A's Q differently
+(0.475 to 0.555 on the same cells): its delay takes up part of section B's share and the rise of Gm with
+frequency, so the low-Q section's fitted figures trade against the delay. Both the model's loop roots and
+second-order fits of each section's own response (mid over the drive, out over mid) describe section A better
+than that fit does.
+
+The lead followed the MIM corner
+--------------------------------
+Both transconductors cancelled their fold and mirror lag at tt with a MIM capacitor across the degeneration.
+Measured in place at each corner's own pole (0 V probes at the OTA outputs, one ac point at the section's fitted
+pole, code 00), section B's loop carried -4.2 degrees of excess phase at slow_hot and -13.2 at slow_cold_low_rc;
+OTA2 made 5.2 degrees of that 9 degree spread, OTA1 2.6, W1 0.7 and W2 0.5. Inside ota_lin2 the mirror side (the
+fold cascode and the 96/0.3 mirror with three degeneration units) lagged about 19 degrees at tt against the
+pair's lead of +12.7. The lags come from MOS capacitance against currents that follow 1/R, so at each corner's own
+f0 they scale as the MOS capacitance over the MIM's, which the MIM corner (about 11% each way) spreads, while a MIM
+lead scales as the MIM over the MIM and stays put. Attempts, code 00, ac bench at the seven corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - Q_B over the corners
+     - Q_A over the corners
+     - -3 dB spread
+   * - the MIM lead (run E's cells)
+     - 1.119 to 1.536 (tt 1.292)
+     - 0.526 to 0.552
+     - 2.097 (25.42 to 53.30 MHz)
+   * - ideal capacitors of 0.75 and 0.8 pF in place of both leads (scratch, to size the gate capacitors)
+     - 1.232 to 1.464
+     - 0.510 to 0.579
+     -
+   * - ideal 1.5 and 1.6 pF
+     - the fit fails at tt; 0.94 at slow_cold
+     - 0.28
+     - the lead overshoots by 5.5 to 8.6 degrees
+   * - pfet accumulation capacitors 90/2 and 96/2
+     - 2.24 to 2.63
+     - 0.73 to 0.75
+     - about 0.48 pF a device, too little
+   * - nfet gate capacitors 80/2 (ota_lin) and 86/2 (ota_lin2), gate held at vdd
+     - 1.187 to 1.415 (tt 1.273)
+     - 0.475 to 0.555
+     - 2.023 (26.37 to 53.36 MHz)
+
+The last stands: each transconductor's lead is two nfet gate capacitors, one on each source node, with their
+gates on one node that a long triode pfet holds at vdd. Their gate capacitance moves under 2% over the corners.
+The supply current stays 5.134 mA at tt and the transconductor row 0.457 and 0.471 at tt, 0.422 and 0.447 at
+slow_cold. THD lost about 1 dB (section A -50.14 dB at tt and -46.56 dB at slow_cold, against -50.7 and -47.4;
+section B -55.1 and -50.23 dB), probably from the gate capacitors' nonlinearity. Cold still lags 1.3 to 3 degrees
+more than hot at the same R and C corner, in both OTAs.
+
+The mirror side of OTA2 and the W1 follower's tail
+--------------------------------------------------
+With the MOS lead in place, section B's Q still spread by about 7% each way, and the largest single lag was
+ota_lin2's mirror side. The spread is counted here on 1/Q, from second-order fits of each section's own response
+(mid over the drive for section A, out over mid for section B), so that a uniform shift of Q, which the capacitor
+table takes out, does not count. Attempts, at the seven corners unless a row says otherwise (scratch and
+``signoff sim`` runs of the ac, transconductor, tone, tone_section, noise and headroom benches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - spread of 1/Q_B, and of 1/Q_A
+     - what else moved
+   * - the MOS lead alone
+     - 0.110 (7.2% each way at 1.307), 0.076 (2.1% at 0.541)
+     -
+   * - a gate capacitor across the mirror output's degeneration (tt only)
+     -
+     - the mirror's phase went from -8.9 to +1.6 to +9.7 degrees with 24 to 48 um: too much lead, dropped
+   * - ota_lin2's lead 110 um wide in place of 86
+     - 0.110, 0.050
+     - Q_B at tt fell to 1.133
+   * - leads of 140 and 110 um in both transconductors
+     - the fit failed at two corners
+     - dropped
+   * - two mirror degeneration units in place of three
+     - 0.101, 0.050
+     - noise ratio 0.488 at tt
+   * - two more cascode string units in both transconductors (four corners)
+     - cold Q_B down 1.2 to 1.7%
+     - headroom at slow_hot_low_rc fell to -2.2 mV (ota_lin) and 8.3 mV (ota_lin2): dropped
+   * - a 24/0.3 mirror with three units
+     - 0.081, 0.051
+     - ota_lin2's headroom at 0.75 V went negative at slow_hot_low_rc: dropped
+   * - an lvt 24/0.35 mirror with three units
+     - 0.080, 0.060
+     - noise ratio 0.426 and headroom kept, but the transconductor bench names ota_lin2's mirror as nfet_01v8,
+       so that row could not run: not taken
+   * - a mirror-side fold of 150/0.25
+     -
+     - its lag fell from -10.7 to -8.9 degrees at tt, but ota_lin2 kept only 16.8 mV at slow_cold: dropped
+   * - a 48/0.3 mirror with two units, and follower_fast's nfet units at 96/0.5
+     - 0.086 (5.6% at 1.307), 0.047 (1.3% at 0.541)
+     - stands
+
+ota_lin2's mirror is now 48/0.3 with two degeneration units a side (its phase in section B at tt -3.8 degrees
+against -9.3), at a noise ratio of 0.481 against 0.471. follower_fast's nfet units went from 24/0.5 to 96/0.5 at
+the same current, which raised the W1 tail's margin at slow_cold_low_rc with the input at 0.75 V from 31.2 to
+48.8 mV. The supply current at tt is 5.18 mA, the output noise at fast_hot_low_rc 259.8 uVrms (275.8 before), and
+the worst follower phase margin 58.0 degrees.
+
+The ac bench's fourth-order fit gave section A's pole and Q very differently from the section's own response:
+with a free delay it could trade the low-Q section against the delay, and on these cells it put section A at
+44.2 MHz and Q 0.495 at tt, where the section's own response gives 36.0 MHz and 0.556. The ac figures now fit
+each section on its own response, which the bench already wrote (cascade.fit_sections), and the band_ratio row
+reads those poles. tools/tune_cascade.py converges on them in three rounds, where it alternated before.
+
+A Gm that follows half of R's temperature term
+----------------------------------------------
+With each Gm following 1/R, the pole frequency carries R's body coefficient (about +523 ppm/K in ngspice, 7.1%
+from -40 to 95 C), while res_high_po's heads (about 143 Ohm a unit at 2.85 um) move only about 1.4% over the same
+range. Two attempts, code 00, without mismatch, on the cells of the two notes above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - -3 dB frequency, least and greatest
+     - spread
+     - other figures
+   * - before (the MOS lead, bias4 as in run E)
+     - 26.37 (slow_hot) to 53.36 MHz (fast_cold)
+     - 2.023
+     -
+   * - 1: bias4's multiplier resistor as eight short units (0.69 by 0.5 um, mostly head) and a 2 um trim unit,
+       with a 0.35 by 150 um shunt from n1 to vss that takes more of XM1's current cold
+     - 26.98 to 52.15 MHz
+     - 1.933
+     - the bias current's slope rose from 2080 to 2840 ppm/K; Gm moves only about a fifth as much as the bias
+       current, because the degeneration sets most of it; the stages lost up to 37 mV of headroom at
+       slow_hot_low_rc, and a shunt under 85 um long let slow_cold fall into a second state at 5 uA: reverted
+   * - before (the MOS lead, with the mirror and follower of the note above)
+     - 24.33 (slow_hot) to 49.71 MHz (fast_cold)
+     - 2.043
+     -
+   * - 2: each transconductor's pair degeneration as short units (ota_lin three of 0.7 um a side, 667 Ohm; ota_lin2
+       five of 0.5 um a side, 1 kOhm), over half of each unit in its heads
+     - 25.37 (slow_hot) to 47.42 MHz (fast_cold)
+     - 1.869
+     - slow_hot and slow_cold now within 0.6% of each other; Q_B 1.091 to 1.143, Q_A 0.534 to 0.565
+       (section fits); noise ratio 0.423 and 0.453 at slow_cold; section B's THD -55.3 dB at tt and -50.5 dB at
+       slow_cold
+
+The second stands: the degeneration sets about two thirds of 1/Gm in ota_lin2 and under half in ota_lin, so a
+degeneration that follows about 40% of the body's coefficient leaves each Gm following a little over half of R's.
+The sheet corners of the heads (about 12.5% each way) are close to the body's (+13.8 and -14.8%), so Gm still
+follows R over process and Q stays a resistor ratio to within about 1%. The biquad keeps its own cells and its rule
+that f0 follows 1/(R C).
+
+The capacitor table placed again
+--------------------------------
+With each section fitted on its own response, ``python3 tools/tune_cascade.py 4`` (target 38.2 MHz, the window's
+geometric middle at code 00) settled in three rounds, alternating only between two placements of C1a one fine
+unit apart. The table that stands is its last round's. At tt it gives section A 38.10 MHz and Q 0.539, section B
+38.29 MHz and Q 1.312 at code 00, and Q_A 0.540 to 0.542 and Q_B 1.298 to 1.321 at the other codes. In run J the
+-3 dB frequency at code 00 without mismatch runs from 28.06 (slow_hot) to 51.71 MHz (fast_cold), inside the window
+at every corner with a spread of 1.843 against 1.857, and the 30 samples at each corner spread it by about 1.7%
+each way, which takes the extremes to 27.73 and 53.10 MHz. Rejection at 200 MHz fell to 38.87 dB at fast_cold:
+the MOS lead and the faster mirror each took about 2.5 dB of attenuation there, and putting either back costs the
+Q spread that it cut (scratch runs at fast_cold: the MIM lead 41.3 dB, the 96/0.3 mirror 41.5 dB). A resistor in
+series with the gate capacitors, one or two units, moved f0 up by 7 and 15% and gave 38.8 and 40.3 dB before any
+new placement, with a wider Q_B spread.

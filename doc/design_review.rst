@@ -8,8 +8,10 @@ run: "run B" is ``signoff run signoff/hosbiq.toml`` and ``signoff run signoff/ho
 filter's extraction, before the model was added, whose figures by corner are in doc/results.md; "crossings" is ``make crossings``,
 whose figures are in doc/crossings.md. Run D, ``make test`` on commit cc419b6 with the model, its fault and the
 long records in place, repeated every figure of run B and ended in SIGNOFF PASS for both configurations.
-Rows 21 to 27 are the seven findings of the review of the cascade's plan, and rows 28 and 29 the two repairs to
-the drawn biquad that a later review asked for. "Run E" is a whole ``signoff run signoff/hosbiq4.toml`` of the
+Rows 21 to 27 are the seven findings of the review of the cascade's plan, rows 28 and 29 the two repairs to
+the drawn biquad that a later review asked for, and rows 30 to 35 the six findings of the review of the cascade's
+corners. "Run J" is ``signoff run signoff/hosbiq4.toml`` on the schematic of the cascade's cells as committed
+with the wake, the model and the corner work. "Run E" is a whole ``signoff run signoff/hosbiq4.toml`` of the
 cascade's schematic, whose figures are in the README. "Run F" is ``bash .ci/run`` on commit 75a3814 in a clean
 clone: hosbiq ended in SIGNOFF OPEN with only its two rows for an input off vcm failing, hosbiq_layout in SIGNOFF
 PASS, and hosbiq4 in SIGNOFF OPEN with every figure of run E repeated.
@@ -255,3 +257,60 @@ PASS, and hosbiq4 in SIGNOFF OPEN with every figure of run E repeated.
      - Rows thd_input_offset (tone_offset bench, every corner) and headroom_input_range (input at 0.75 and
        1.05 V) of signoff/hosbiq.toml, pending. Run F on the drawn biquad: -37.82 dB at slow_cold 50 mV under
        vcm, the other thirteen cases met; 34.7 mV at slow_hot_low_rc with the input at 0.75 V.
+   * - 30
+     - Corners review 1: after pd fell at slow_cold, ready rose about 5.5 us later and every bank stayed closed
+       until then; bias_settle read only the bias node, and the benches from the operating point found ready at
+       its DC state.
+     - serious
+     - ready's delay source is a quarter finger of the mirror unit and its capacitor 1.5 pF, so it rises 0.93 to
+       2.07 us after pd falls or the supply returns at the seven corners; pd and a supply dip reset it
+       (doc/design_notes.rst, "Ready rose late when cold").
+     - Row wake of signoff/hosbiq4.toml at every corner, after pd falls and after a 1 us dip to 0 V;
+       tests/test_wake.py (steady tone, a known gain step inside the window, a gain lost and not regained, a run
+       that ends before its window fails). Before the fix 34.5 dB at slow_cold; run J 0.0065 dB at most
+       (slow_cold_low_rc, after pd).
+   * - 31
+     - Corners review 2: a 4 MHz wake tone passes a ready stuck low (code 11 at 4 MHz is inside the function row),
+       and a release of all banks at once steps Z inside the window.
+     - blocker
+     - The wake row reads a 20 MHz tone, which code 11 takes down by about 34 dB, in 200 ns slices from 5 to 6 us
+       after the event, against the gain before it.
+     - Row wake; row band_change for the release's charge. Run J: wake met at every corner; band change 0 us at
+       every corner.
+   * - 32
+     - Corners review 3: the f0 window needs each Q within about 0.5% at a pole spread of 1.79; the plan
+       budgeted Q_B only.
+     - serious
+     - The -3 dB frequency itself is the row. The Q spread was cut at its cause (gate-oxide lead, a faster
+       mirror in ota_lin2) and the temperature term taken out of each Gm (below).
+     - f0 rows at every code and corner, 30 samples at code 00. Run J: codes 01, 10 and 11 met; code 00 met at
+       every corner without mismatch (28.06 to 51.71 MHz, 1.843) and missed by the samples (27.73 to 53.10 MHz),
+       pending.
+   * - 33
+     - Corners review 4: a Gm that stops following R's temperature term moves both Qs the other way and keeps the
+       -3 dB spread.
+     - serious
+     - Each transconductor's pair degeneration is made of short res_high_po units whose heads hold with
+       temperature, so each Gm follows a little over half of R's term, in the cascade's cells only; a bias-side
+       term was tried and reverted (doc/design_notes.rst, "A Gm that follows half of R's temperature term").
+     - f0 and peaking rows at every corner. Scratch ac runs: spread 2.043 before, 1.869 after, slow_hot and
+       slow_cold within 0.6%; run J: peaking 0.13 dB at most.
+   * - 34
+     - Corners review 5: the block benches did not describe the blocks in place, and a model built from them
+       would put Q_B at slow_cold near 1.04.
+     - serious
+     - The cascade's model measures every block inside the cascade with its loops opened at OTA1's inputs, and
+       splits each section's 1/Q and pole into its blocks (doc/design_notes.rst, "The cascade's model, and why
+       section B's Q spreads").
+     - Bench model4 and row model_f0 at every corner and code; tests/test_model4.py. Single model4 runs at the seven
+       corners: 1/Q within 0.001 (A) and 0.0002 (B); run J: model_f0 0.0038% at most.
+   * - 35
+     - Corners review 6: each fault reran a long row at every corner, and the biquad's tones ran from power-up at
+       0.25 ns steps.
+     - serious
+     - Only the rows after a supply ramp or a pd edge run from one; every other tone starts from the operating
+       point and is refused where the output does not follow the input's DC; the long benches take the coarsest
+       step that keeps their figures; the start-up fault aims at function_typical and OTA2's half degeneration at
+       peaking (doc/design_notes.rst, "Benches started from power-up where no row needed it").
+     - CI time of the clean-clone run, in the README; tests/test_measure.py (gain after power-up, a missing
+       power-up run fails, a dead operating point fails).

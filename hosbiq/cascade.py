@@ -1,7 +1,7 @@
 """Figures of the fourth-order cascade: its -3 dB frequency, both sections' poles, and currents from transients."""
 import numpy as np
 
-from .measure import MeasureError, check_dc_gain, db
+from .measure import MeasureError, check_dc_gain, db, fit_biquad
 
 FIT_SPAN = 2.0
 FIT_ROUNDS = 5
@@ -21,6 +21,12 @@ def corner_frequency(frequency, response, level_db=-3.0):
     index = below[0]
     share = (level_db - relative[index - 1]) / (relative[index] - relative[index - 1])
     return float(np.exp(np.log(frequency[index - 1]) + share * np.log(frequency[index] / frequency[index - 1])))
+
+
+def fit_sections(frequency, first, second):
+    """Pole frequency (Hz) and Q of each section from its own response: the first from the input to the
+    sections' junction, the second from the junction to the output."""
+    return fit_biquad(frequency, first), fit_biquad(frequency, second)
 
 
 def fit_fourth_order(frequency, response):

@@ -1,7 +1,7 @@
 """Prints a bench's figures as 'name = value' from the raw files that its deck wrote.
 
 Run after the deck, in the bench's run folder ($SIGNOFF_DIR) or the folder given with --dir:
-    python3 -m hosbiq.figures ac|tone|fold_current|noise|stability|startup
+    python3 -m hosbiq.figures ac|tone|tone_offset|fold_current|noise|stability|startup
 """
 import argparse
 import os
@@ -34,14 +34,27 @@ def ac(folder):
     }
 
 
-def tone(folder):
+def tone_offset(folder):
+    """The tone from the operating point: THD and gain."""
     plot = raw.find(raw.read(folder / "tone.raw"), "Transient Analysis")
     time = plot.scale.real
+    output, source = plot["v(out)"].real, plot["v(in)"].real
+    measure.check_dc_follow(time, output, source, TONE_HZ)
     return {
-        "thd_db": measure.thd_db(time, plot["v(out)"].real, TONE_HZ),
-        "gain_db": measure.tone_gain_db(time, plot["v(out)"].real, plot["v(in)"].real, TONE_HZ),
-        "thd_in_db": measure.thd_db(time, plot["v(in)"].real, TONE_HZ),
+        "thd_db": measure.thd_db(time, output, TONE_HZ),
+        "gain_db": measure.tone_gain_db(time, output, source, TONE_HZ),
+        "thd_in_db": measure.thd_db(time, source, TONE_HZ),
     }
+
+
+def tone(folder):
+    """THD from the operating point, and the gain after power-up that the function rows read."""
+    figures = tone_offset(folder)
+    figures["gain_op_db"] = figures.pop("gain_db")
+    plot = raw.find(raw.read(folder / "power_up.raw"), "Transient Analysis")
+    time = plot.scale.real
+    figures["gain_db"] = measure.tone_gain_db(time, plot["v(out)"].real, plot["v(in)"].real, TONE_HZ)
+    return figures
 
 
 def fold_current(folder):
@@ -152,7 +165,7 @@ def startup(folder):
     }
 
 
-BENCHES = {"ac": ac, "tone": tone, "fold_current": fold_current, "noise": noise, "stability": stability, "startup": startup}
+BENCHES = {"ac": ac, "tone": tone, "tone_offset": tone_offset, "fold_current": fold_current, "noise": noise, "stability": stability, "startup": startup}
 
 
 def print_figures(figures):

@@ -1,7 +1,7 @@
 """Prints a Hosbiq4 bench's figures as 'name = value' from the raw files that its deck wrote.
 
 Run after the deck, in the bench's run folder ($SIGNOFF_DIR) or the folder given with --dir:
-    python3 -m hosbiq.figures4 ac|tone|tone_section|noise|stability|startup|supply
+    python3 -m hosbiq.figures4 ac|tone|tone_section|noise|stability|startup|supply|wake
 """
 import sys
 
@@ -12,6 +12,7 @@ from .figures import follower_loop, inner, noise, run_bench
 
 F0_HZ = 40e6
 TONE_HZ = 4e6
+WAKE_HZ = 20e6
 FOLLOWERS = ("w1a", "w2a", "w1b", "w2b")
 
 
@@ -28,15 +29,18 @@ def ac(folder):
     for code, plot in enumerate(runs):
         frequency = plot.scale.real
         transfer = plot["v(out)"] / plot["v(drive)"]
-        (fa, qa), (fb, qb) = cascade.fit_fourth_order(frequency, transfer)
+        if "v(xdut.mid)" not in plot:
+            raise raw.RawError("ac.raw holds no v(xdut.mid), which each section's fit needs")
+        # each section on its own response: the fourth-order fit trades the low-Q section against its delay
+        (fa, qa), (fb, qb) = cascade.fit_sections(frequency, plot["v(xdut.mid)"] / plot["v(drive)"],
+                                                  plot["v(out)"] / plot["v(xdut.mid)"])
         poles.append((fa, fb))
         figures[f"f3db_c{code}_mhz"] = cascade.corner_frequency(frequency, transfer) / 1e6
         figures[f"fa_c{code}_mhz"], figures[f"qa_c{code}"] = fa / 1e6, qa
         figures[f"fb_c{code}_mhz"], figures[f"qb_c{code}"] = fb / 1e6, qb
         figures["peaking_db"].append(measure.peaking_db(frequency, transfer))
         figures["rejection_5f0_db"].append(measure.rejection_db(frequency, transfer, 5 * nominal(code)))
-        if "v(xdut.mid)" in plot:
-            figures[f"peaking_a_c{code}_db"] = measure.peaking_db(frequency, plot["v(xdut.mid)"] / plot["v(drive)"])
+        figures[f"peaking_a_c{code}_db"] = measure.peaking_db(frequency, plot["v(xdut.mid)"] / plot["v(drive)"])
     # each section's pole frequency against its own at code 00, one value per section and code
     for code in range(1, len(runs)):
         for section in (0, 1):
@@ -61,6 +65,7 @@ def tone(folder):
     time = plot.scale.real
     source = plot["v(in)"].real
     frequency = tone_frequency(time, source)
+    measure.check_dc_follow(time, plot["v(out)"].real, source, frequency)
     figures = {
         "tone_mhz": frequency / 1e6,
         "thd_db": measure.thd_db(time, plot["v(out)"].real, frequency),
@@ -113,6 +118,26 @@ def startup(folder):
     return figures
 
 
+def wake(folder):
+    """The 20 MHz tone's gain from 5 us after pd falls or the supply returns, against its gain before."""
+    plot = raw.find(raw.read(folder / "wake.raw"), "Transient Analysis")
+    time = plot.scale.real
+    steady_start = float(plot["steady"].real[-1])
+    event = float(plot["event"].real[-1])
+    steady, gains, error = measure.wake_error_db(time, plot["v(out)"].real, plot["v(in)"].real, WAKE_HZ,
+                                                 steady_start, event)
+    ready = plot["v(xdut.ready)"].real
+    high = np.nonzero((time > event) & (ready > 0.5 * np.max(ready)))[0]
+    figures = {
+        "gain_error_db": error,
+        "steady_gain_db": steady,
+        "wake_gain_db": max(gains, key=lambda gain: abs(gain - steady)),
+    }
+    if len(high):
+        figures["ready_us"] = (float(time[high[0]]) - event) * 1e6
+    return figures
+
+
 def supply(folder):
     plot = raw.find(raw.read(folder / "supply.raw"), "Transient Analysis")
     time = plot.scale.real
@@ -131,7 +156,7 @@ def supply(folder):
 
 
 BENCHES = {"ac": ac, "tone": tone, "tone_section": tone_section, "noise": noise, "stability": stability,
-           "startup": startup, "supply": supply}
+           "startup": startup, "supply": supply, "wake": wake}
 
 
 def main(argv=None):

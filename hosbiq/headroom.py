@@ -11,7 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .spice import NetlistError, logical_lines
+from .spice import NetlistError, subcircuit_bodies
 
 OFF_CURRENT = 100e-9  # below this a device is off (the start-up branch once released) and has no margin to keep
 STAGES = {
@@ -31,24 +31,19 @@ START_UP_FLAT = {f"xbias_{net}" for net in START_UP_NETS}
 
 def subcircuits(text):
     """{name: (ports, [(instance, nodes, model)])} of every subcircuit in a SPICE text."""
-    found, current = {}, None
-    for line in logical_lines(text):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = words[1].lower()
-            found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
-        elif keyword == ".ends":
-            current = None
-        elif current and keyword.startswith("x"):
+    found = {}
+    for name, (ports, lines) in subcircuit_bodies(text).items():
+        instances = []
+        for words in lines:
+            if not words[0].lower().startswith("x"):
+                continue
             names = []
             for word in words[1:]:
                 if "=" in word:
                     break
                 names.append(word.lower())
-            found[current][1].append((keyword, names[:-1], names[-1]))
+            instances.append((words[0].lower(), names[:-1], names[-1]))
+        found[name] = (ports, instances)
     return found
 
 

@@ -95,10 +95,10 @@ def resample(time, value, start, stop, count):
     return np.interp(grid, time, np.asarray(value, dtype=float))
 
 
-def harmonics(time, value, frequency, periods=8, count=8192, highest=9):
+def harmonics(time, value, frequency, periods=8, count=8192, highest=9, stop=None):
     """Complex amplitudes (peak) of the fundamental and its harmonics up to `highest`, by a coherent DFT over
-    the last `periods` periods of the run."""
-    stop = float(time[-1])
+    the `periods` periods that end at `stop` (the end of the run by default)."""
+    stop = float(time[-1]) if stop is None else stop
     samples = resample(time, value, stop - periods / frequency, stop, count)
     spectrum = np.fft.rfft(samples) * 2 / count
     bins = [periods * order for order in range(1, highest + 1)]
@@ -115,13 +115,38 @@ def thd_db(time, value, frequency, periods=8, highest=9):
     return float(20 * np.log10(np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0]))
 
 
-def tone_gain_db(time, output, reference, frequency, periods=8):
+def tone_gain_db(time, output, reference, frequency, periods=8, stop=None):
     """Gain of the fundamental from reference to output, in dB."""
-    out = harmonics(time, output, frequency, periods, highest=1)[0]
-    into = harmonics(time, reference, frequency, periods, highest=1)[0]
+    out = harmonics(time, output, frequency, periods, highest=1, stop=stop)[0]
+    into = harmonics(time, reference, frequency, periods, highest=1, stop=stop)[0]
     if abs(into) == 0:
         raise MeasureError("no tone at the input")
     return float(db(out / into))
+
+
+def check_dc_follow(time, output, reference, frequency, periods=8, tolerance=0.1):
+    """The output's mean less the input's over the last periods, refused beyond tolerance: a filter left in a dead
+    operating point does not follow its input's DC."""
+    stop = float(time[-1])
+    start = stop - periods / frequency
+    offset = float(np.mean(resample(time, output, start, stop, 4096)) - np.mean(resample(time, reference, start, stop, 4096)))
+    if abs(offset) > tolerance:
+        raise MeasureError(f"the output sits {offset * 1e3:.0f} mV off the input's DC: the filter is not working")
+    return offset
+
+
+def wake_error_db(time, output, reference, frequency, steady_start, event, after=5e-6, span=1e-6, periods=4):
+    """Worst change of a tone's gain, read in slices of `periods` periods over `span` from `after` past the
+    event, against its gain over the same number of periods from `steady_start`."""
+    start = event + after
+    if time[-1] * (1 + 1e-9) < start + span:
+        raise MeasureError(f"the run ends at {time[-1]:g} s, before its window ends at {start + span:g} s")
+    length = periods / frequency
+    steady = tone_gain_db(time, output, reference, frequency, periods, stop=steady_start + length)
+    slices = int(round(span / length))
+    gains = [tone_gain_db(time, output, reference, frequency, periods, stop=start + (index + 1) * length)
+             for index in range(slices)]
+    return steady, gains, max(abs(gain - steady) for gain in gains)
 
 
 def integrated_noise(frequency, density, start, stop):

@@ -120,7 +120,7 @@ class Filter:
     r1: float
     temp_c: float = 27.0
     wiring: dict = dataclasses.field(default_factory=dict)  # F: z1, z2, w1, out, and z1_w1, z2_out between them
-    passives: dict = dataclasses.field(default_factory=dict)  # measured admittances of c1, c2 and r1, if any
+    passives: dict = dataclasses.field(default_factory=dict)  # measured admittances of c1, c2, r1, z1 and z2, if any
 
     def wire(self, name):
         return self.wiring.get(name, 0.0)
@@ -132,6 +132,12 @@ class Filter:
         s = 2j * np.pi * np.asarray(frequency)
         return {"c1": s * self.c1, "c2": s * self.c2, "r1": np.ones_like(s) / self.r1}[name]
 
+    def other(self, node, frequency):
+        """Measured admittance at z1 or z2 of what no named part holds, zero if none."""
+        if node in self.passives:
+            return self.passives[node](frequency)
+        return np.zeros(np.shape(frequency))
+
     def paths(self, frequency):
         """Gain of each block and the admittances at Z1 and Z2, at each frequency."""
         frequency = np.asarray(frequency, dtype=float)
@@ -140,10 +146,10 @@ class Filter:
         a2 = self.follower2.transfer(frequency, self.wire("out"))
         # the wiring between Z and its own follower's output is bootstrapped
         y1 = (self.passive("c1", frequency) + s * (self.wire("z1") + self.wire("z1_w1") * (1 - a1))
-              + self.ota1.admittance(frequency) + self.follower1.admittance(frequency))
+              + self.ota1.admittance(frequency) + self.follower1.admittance(frequency) + self.other("z1", frequency))
         y2 = (self.passive("c2", frequency) + self.passive("r1", frequency)
               + s * (self.wire("z2") + self.wire("z2_out") * (1 - a2))
-              + self.ota2.admittance(frequency) + self.follower2.admittance(frequency))
+              + self.ota2.admittance(frequency) + self.follower2.admittance(frequency) + self.other("z2", frequency))
         gm1 = self.ota1.transconductance(frequency)
         gm1_forward = self.ota1_forward.transconductance(frequency)
         gm2 = self.ota2.transconductance(frequency)

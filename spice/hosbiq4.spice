@@ -14,80 +14,11 @@ XCbasefine3 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 XCbasefine4 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 XCbasefine5 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 XCbasefine6 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine7 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine8 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 xband0_driver gate_band0 vdd vss band0 ready bank_driver
 xband0_0 top gate_band0 vss bank
 xband0_1 top gate_band0 vss bank
 xband0_2 top gate_band0 vss bank
 xband0_3 top gate_band0 vss bank
-xband0_4 top gate_band0 vss bank
-xband0_fine0 top gate_band0 vss bank_fine
-xband0_fine1 top gate_band0 vss bank_fine
-xband0_fine2 top gate_band0 vss bank_fine
-xband0_fine3 top gate_band0 vss bank_fine
-xband0_fine4 top gate_band0 vss bank_fine
-xband0_fine5 top gate_band0 vss bank_fine
-xband0_fine6 top gate_band0 vss bank_fine
-xband0_fine7 top gate_band0 vss bank_fine
-xband0_fine8 top gate_band0 vss bank_fine
-xband0_fine9 top gate_band0 vss bank_fine
-xband0_fine10 top gate_band0 vss bank_fine
-xband0_fine11 top gate_band0 vss bank_fine
-xband0_fine12 top gate_band0 vss bank_fine
-xband0_fine13 top gate_band0 vss bank_fine
-xband0_fine14 top gate_band0 vss bank_fine
-xband0_fine15 top gate_band0 vss bank_fine
-xband0_fine16 top gate_band0 vss bank_fine
-xband0_fine17 top gate_band0 vss bank_fine
-xband1_driver gate_band1 vdd vss band1 ready bank_driver
-xband1_0 top gate_band1 vss bank
-xband1_1 top gate_band1 vss bank
-xband1_2 top gate_band1 vss bank
-xband1_3 top gate_band1 vss bank
-xband1_4 top gate_band1 vss bank
-xband1_5 top gate_band1 vss bank
-xband1_6 top gate_band1 vss bank
-xband1_7 top gate_band1 vss bank
-xband1_8 top gate_band1 vss bank
-xband1_9 top gate_band1 vss bank
-xband1_fine0 top gate_band1 vss bank_fine
-xband1_fine1 top gate_band1 vss bank_fine
-xband1_fine2 top gate_band1 vss bank_fine
-xband1_fine3 top gate_band1 vss bank_fine
-xband1_fine4 top gate_band1 vss bank_fine
-xband1_fine5 top gate_band1 vss bank_fine
-xband1_fine6 top gate_band1 vss bank_fine
-xband1_fine7 top gate_band1 vss bank_fine
-xband1_fine8 top gate_band1 vss bank_fine
-xband1_fine9 top gate_band1 vss bank_fine
-xband1_fine10 top gate_band1 vss bank_fine
-xband1_fine11 top gate_band1 vss bank_fine
-xband1_fine12 top gate_band1 vss bank_fine
-xband1_fine13 top gate_band1 vss bank_fine
-xband1_fine14 top gate_band1 vss bank_fine
-xband1_fine15 top gate_band1 vss bank_fine
-xband1_fine16 top gate_band1 vss bank_fine
-xband1_fine17 top gate_band1 vss bank_fine
-.ends c1a
-
-* C2A: base, then the banks on band0 and band1
-.subckt c2a top vdd vss band1 band0 ready
-XCbase0 top vss sky130_fd_pr__cap_mim_m3_1 W=20.45 L=20.45 MF=1 m=1
-XCbase1 top vss sky130_fd_pr__cap_mim_m3_1 W=20.45 L=20.45 MF=1 m=1
-XCbasefine0 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine1 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine2 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine3 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine4 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine5 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine6 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine7 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine8 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine9 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine10 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-xband0_driver gate_band0 vdd vss band0 ready bank_driver
-xband0_0 top gate_band0 vss bank
 xband0_fine0 top gate_band0 vss bank_fine
 xband0_fine1 top gate_band0 vss bank_fine
 xband0_fine2 top gate_band0 vss bank_fine
@@ -117,37 +48,21 @@ xband1_driver gate_band1 vdd vss band1 ready bank_driver
 xband1_0 top gate_band1 vss bank
 xband1_1 top gate_band1 vss bank
 xband1_2 top gate_band1 vss bank
+xband1_3 top gate_band1 vss bank
+xband1_4 top gate_band1 vss bank
+xband1_5 top gate_band1 vss bank
+xband1_6 top gate_band1 vss bank
+xband1_7 top gate_band1 vss bank
+xband1_8 top gate_band1 vss bank
+xband1_9 top gate_band1 vss bank
 xband1_fine0 top gate_band1 vss bank_fine
 xband1_fine1 top gate_band1 vss bank_fine
 xband1_fine2 top gate_band1 vss bank_fine
 xband1_fine3 top gate_band1 vss bank_fine
-xband1_fine4 top gate_band1 vss bank_fine
-xband1_fine5 top gate_band1 vss bank_fine
-xband1_fine6 top gate_band1 vss bank_fine
-xband1_fine7 top gate_band1 vss bank_fine
-xband1_fine8 top gate_band1 vss bank_fine
-xband1_fine9 top gate_band1 vss bank_fine
-xband1_fine10 top gate_band1 vss bank_fine
-xband1_fine11 top gate_band1 vss bank_fine
-xband1_fine12 top gate_band1 vss bank_fine
-xband1_fine13 top gate_band1 vss bank_fine
-xband1_fine14 top gate_band1 vss bank_fine
-xband1_fine15 top gate_band1 vss bank_fine
-xband1_fine16 top gate_band1 vss bank_fine
-xband1_fine17 top gate_band1 vss bank_fine
-xband1_fine18 top gate_band1 vss bank_fine
-xband1_fine19 top gate_band1 vss bank_fine
-xband1_fine20 top gate_band1 vss bank_fine
-xband1_fine21 top gate_band1 vss bank_fine
-xband1_fine22 top gate_band1 vss bank_fine
-xband1_fine23 top gate_band1 vss bank_fine
-xband1_fine24 top gate_band1 vss bank_fine
-xband1_fine25 top gate_band1 vss bank_fine
-xband1_fine26 top gate_band1 vss bank_fine
-.ends c2a
+.ends c1a
 
-* C1B: base, then the banks on band0 and band1
-.subckt c1b top vdd vss band1 band0 ready
+* C2A: base, then the banks on band0 and band1
+.subckt c2a top vdd vss band1 band0 ready
 XCbase0 top vss sky130_fd_pr__cap_mim_m3_1 W=20.45 L=20.45 MF=1 m=1
 XCbase1 top vss sky130_fd_pr__cap_mim_m3_1 W=20.45 L=20.45 MF=1 m=1
 XCbasefine0 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
@@ -157,13 +72,6 @@ XCbasefine3 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 XCbasefine4 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 XCbasefine5 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 XCbasefine6 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine7 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine8 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine9 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine10 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine11 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine12 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine13 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 xband0_driver gate_band0 vdd vss band0 ready bank_driver
 xband0_0 top gate_band0 vss bank
 xband0_fine0 top gate_band0 vss bank_fine
@@ -182,6 +90,14 @@ xband0_fine12 top gate_band0 vss bank_fine
 xband0_fine13 top gate_band0 vss bank_fine
 xband0_fine14 top gate_band0 vss bank_fine
 xband0_fine15 top gate_band0 vss bank_fine
+xband0_fine16 top gate_band0 vss bank_fine
+xband0_fine17 top gate_band0 vss bank_fine
+xband0_fine18 top gate_band0 vss bank_fine
+xband0_fine19 top gate_band0 vss bank_fine
+xband0_fine20 top gate_band0 vss bank_fine
+xband0_fine21 top gate_band0 vss bank_fine
+xband0_fine22 top gate_band0 vss bank_fine
+xband0_fine23 top gate_band0 vss bank_fine
 xband1_driver gate_band1 vdd vss band1 ready bank_driver
 xband1_0 top gate_band1 vss bank
 xband1_1 top gate_band1 vss bank
@@ -206,10 +122,51 @@ xband1_fine16 top gate_band1 vss bank_fine
 xband1_fine17 top gate_band1 vss bank_fine
 xband1_fine18 top gate_band1 vss bank_fine
 xband1_fine19 top gate_band1 vss bank_fine
-xband1_fine20 top gate_band1 vss bank_fine
-xband1_fine21 top gate_band1 vss bank_fine
-xband1_fine22 top gate_band1 vss bank_fine
-xband1_fine23 top gate_band1 vss bank_fine
+.ends c2a
+
+* C1B: base, then the banks on band0 and band1
+.subckt c1b top vdd vss band1 band0 ready
+XCbase0 top vss sky130_fd_pr__cap_mim_m3_1 W=20.45 L=20.45 MF=1 m=1
+XCbase1 top vss sky130_fd_pr__cap_mim_m3_1 W=20.45 L=20.45 MF=1 m=1
+XCbasefine0 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+XCbasefine1 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+XCbasefine2 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+XCbasefine3 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+XCbasefine4 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+XCbasefine5 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+xband0_driver gate_band0 vdd vss band0 ready bank_driver
+xband0_0 top gate_band0 vss bank
+xband0_fine0 top gate_band0 vss bank_fine
+xband0_fine1 top gate_band0 vss bank_fine
+xband0_fine2 top gate_band0 vss bank_fine
+xband0_fine3 top gate_band0 vss bank_fine
+xband0_fine4 top gate_band0 vss bank_fine
+xband0_fine5 top gate_band0 vss bank_fine
+xband0_fine6 top gate_band0 vss bank_fine
+xband0_fine7 top gate_band0 vss bank_fine
+xband0_fine8 top gate_band0 vss bank_fine
+xband0_fine9 top gate_band0 vss bank_fine
+xband0_fine10 top gate_band0 vss bank_fine
+xband0_fine11 top gate_band0 vss bank_fine
+xband0_fine12 top gate_band0 vss bank_fine
+xband0_fine13 top gate_band0 vss bank_fine
+xband0_fine14 top gate_band0 vss bank_fine
+xband0_fine15 top gate_band0 vss bank_fine
+xband0_fine16 top gate_band0 vss bank_fine
+xband0_fine17 top gate_band0 vss bank_fine
+xband0_fine18 top gate_band0 vss bank_fine
+xband0_fine19 top gate_band0 vss bank_fine
+xband0_fine20 top gate_band0 vss bank_fine
+xband0_fine21 top gate_band0 vss bank_fine
+xband0_fine22 top gate_band0 vss bank_fine
+xband0_fine23 top gate_band0 vss bank_fine
+xband1_driver gate_band1 vdd vss band1 ready bank_driver
+xband1_0 top gate_band1 vss bank
+xband1_1 top gate_band1 vss bank
+xband1_2 top gate_band1 vss bank
+xband1_3 top gate_band1 vss bank
+xband1_fine0 top gate_band1 vss bank_fine
+xband1_fine1 top gate_band1 vss bank_fine
 .ends c1b
 
 * C2B: base, then the banks on band0 and band1
@@ -217,26 +174,24 @@ xband1_fine23 top gate_band1 vss bank_fine
 XCbase0 top vss sky130_fd_pr__cap_mim_m3_1 W=20.45 L=20.45 MF=1 m=1
 XCbase1 top vss sky130_fd_pr__cap_mim_m3_1 W=20.45 L=20.45 MF=1 m=1
 XCbase2 top vss sky130_fd_pr__cap_mim_m3_1 W=20.45 L=20.45 MF=1 m=1
+XCbase3 top vss sky130_fd_pr__cap_mim_m3_1 W=20.45 L=20.45 MF=1 m=1
 XCbasefine0 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 XCbasefine1 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 XCbasefine2 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 XCbasefine3 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 XCbasefine4 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine5 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine6 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-XCbasefine7 top vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 xband0_driver gate_band0 vdd vss band0 ready bank_driver
 xband0_0 top gate_band0 vss bank
 xband0_1 top gate_band0 vss bank
 xband0_2 top gate_band0 vss bank
 xband0_3 top gate_band0 vss bank
 xband0_4 top gate_band0 vss bank
-xband0_5 top gate_band0 vss bank
 xband0_fine0 top gate_band0 vss bank_fine
 xband0_fine1 top gate_band0 vss bank_fine
 xband0_fine2 top gate_band0 vss bank_fine
 xband0_fine3 top gate_band0 vss bank_fine
 xband0_fine4 top gate_band0 vss bank_fine
+xband0_fine5 top gate_band0 vss bank_fine
 xband1_driver gate_band1 vdd vss band1 ready bank_driver
 xband1_0 top gate_band1 vss bank
 xband1_1 top gate_band1 vss bank
@@ -251,21 +206,6 @@ xband1_9 top gate_band1 vss bank
 xband1_fine0 top gate_band1 vss bank_fine
 xband1_fine1 top gate_band1 vss bank_fine
 xband1_fine2 top gate_band1 vss bank_fine
-xband1_fine3 top gate_band1 vss bank_fine
-xband1_fine4 top gate_band1 vss bank_fine
-xband1_fine5 top gate_band1 vss bank_fine
-xband1_fine6 top gate_band1 vss bank_fine
-xband1_fine7 top gate_band1 vss bank_fine
-xband1_fine8 top gate_band1 vss bank_fine
-xband1_fine9 top gate_band1 vss bank_fine
-xband1_fine10 top gate_band1 vss bank_fine
-xband1_fine11 top gate_band1 vss bank_fine
-xband1_fine12 top gate_band1 vss bank_fine
-xband1_fine13 top gate_band1 vss bank_fine
-xband1_fine14 top gate_band1 vss bank_fine
-xband1_fine15 top gate_band1 vss bank_fine
-xband1_fine16 top gate_band1 vss bank_fine
-xband1_fine17 top gate_band1 vss bank_fine
 .ends c2b
 
 * hosbiq4: fourth-order Butterworth cascade with four bands and power-down

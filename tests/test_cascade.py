@@ -1,4 +1,5 @@
 import shutil
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -7,6 +8,9 @@ import pytest
 from hosbiq import cascade, figures4, measure, raw
 
 CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(CASES))
+from make_cases import write_ascii  # noqa: E402
+
 FREQUENCY = np.logspace(5, 9, 4 * 40 + 1)
 
 
@@ -88,3 +92,12 @@ def test_excess_delay_left_out():
     response = section(FREQUENCY, 40e6, 0.5412) * section(FREQUENCY, 40e6, 1.3066) * np.exp(-2j * np.pi * FREQUENCY * 1.5e-9)
     (fa, qa), (fb, qb) = cascade.fit_fourth_order(FREQUENCY, response)
     assert (fa, qa, fb, qb) == pytest.approx((40e6, 0.5412, 40e6, 1.3066), rel=1e-3)
+
+
+def test_ac_without_the_sections_junction_fails(tmp_path):
+    response = section(FREQUENCY, 40e6, 0.5412) * section(FREQUENCY, 40e6, 1.3066)
+    names = ["frequency", "v(out)", "v(drive)"]
+    columns = [FREQUENCY.astype(complex), response, np.ones(len(FREQUENCY), complex)]
+    (tmp_path / "ac.raw").write_text(write_ascii(tmp_path / "ac.raw", "AC Analysis", names, columns, complex_data=True))
+    with pytest.raises(raw.RawError, match="mid"):
+        figures4.ac(tmp_path)

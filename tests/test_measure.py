@@ -63,10 +63,40 @@ def test_rejection_grows_with_frequency():
 # tone: 90 mV fundamental with 1 mV second and 0.5 mV third harmonics, uneven time steps
 
 def test_tone_thd_and_gain():
-    found = figures.tone(CASES)
+    found = figures.tone_offset(CASES)
     assert found["thd_db"] == pytest.approx(20 * math.log10(math.hypot(1e-3, 0.5e-3) / 0.09), abs=0.05)
     assert found["gain_db"] == pytest.approx(20 * math.log10(0.9), abs=0.01)
     assert found["thd_in_db"] < -90
+
+
+def test_tone_gain_after_power_up(tmp_path):
+    # the same tone from the operating point, and at half the amplitude after power-up
+    shutil.copy(CASES / "tone.raw", tmp_path / "tone.raw")
+    text = (CASES / "tone.raw").read_text().splitlines()
+    values = text.index("Values:")
+    halved = text[:values + 1]
+    for index, line in enumerate(text[values + 1:]):
+        if index % 3 == 1:
+            number = float(line.split()[-1])
+            line = f"\t{0.9 + (number - 0.9) / 2:.15e}"
+        halved.append(line)
+    (tmp_path / "power_up.raw").write_text("\n".join(halved) + "\n")
+    found = figures.tone(tmp_path)
+    assert found["gain_op_db"] == pytest.approx(20 * math.log10(0.9), abs=0.01)
+    assert found["gain_db"] == pytest.approx(20 * math.log10(0.45), abs=0.01)
+
+
+def test_tone_without_power_up_run_fails(tmp_path):
+    shutil.copy(CASES / "tone.raw", tmp_path / "tone.raw")
+    with pytest.raises(raw.RawError):
+        figures.tone(tmp_path)
+
+
+def test_tone_from_dead_operating_point_fails():
+    time = np.linspace(0, 2.5e-6, 5001)
+    source = 0.9 + 0.1 * np.sin(2 * np.pi * 4e6 * time)
+    with pytest.raises(measure.MeasureError, match="not working"):
+        measure.check_dc_follow(time, np.full(len(time), 1.75), source, 4e6)
 
 
 def test_thd_catches_doubled_harmonic():

@@ -14,10 +14,10 @@ FINE_SIDE = 4.0
 
 # (coarse, fine) units of the base and of the banks on band0 and band1
 CAPACITORS = {
-    "c1a": {"base": (5, 9), "band0": (5, 18), "band1": (10, 18)},
-    "c2a": {"base": (2, 11), "band0": (1, 25), "band1": (3, 27)},
-    "c1b": {"base": (2, 14), "band0": (1, 16), "band1": (3, 24)},
-    "c2b": {"base": (3, 8), "band0": (6, 5), "band1": (10, 18)},
+    "c1a": {"base": (5, 7), "band0": (4, 25), "band1": (10, 4)},
+    "c2a": {"base": (2, 7), "band0": (1, 24), "band1": (3, 20)},
+    "c1b": {"base": (2, 6), "band0": (1, 24), "band1": (4, 2)},
+    "c2b": {"base": (4, 5), "band0": (5, 6), "band1": (10, 3)},
 }
 
 

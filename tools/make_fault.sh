@@ -30,7 +30,8 @@ fault() {
 
 fault startup_never_conducts \
 "Deliberate test bug: the start-up device's gate is tied to vss, in the schematic and in the drawing, so it
-never conducts and the bias multiplier stays in its zero-current state. bias_settle must catch it.
+never conducts and the bias multiplier stays in its zero-current state. function_typical, the tone after the
+supply ramp at tt, must catch it.
 Written by tools/make_fault.sh." \
 "sed -i 's/^\(XMstart [^ ]*\) sense /\1 vss /' cells/bias.spice &&
  sed -i '/^fet start /,/^ringtap/ s/^tobus sense \\\$x 4.62\$/vwire m2 \$x 4.17 0/' layout/bias.tcl" \
@@ -56,7 +57,7 @@ EDIT" \
 fault ota2_half_degeneration \
 "Deliberate test bug: OTA2's resistor unit is 2.3 um long instead of 4.6 um, in the schematic and in the
 drawing, so its source degeneration and its mirror's have half their resistance and OTA2's Gm rises. The
-f0 row on the extracted filter must catch it. Written by tools/make_fault.sh." \
+peaking row on the extracted filter must catch it. Written by tools/make_fault.sh." \
 "sed -i '/^XR/ s/ L=4.6 / L=2.3 /' cells/ota2.spice &&
  sed -i 's/^set res_length 4.6\$/set res_length 2.3/' layout/ota2.tcl" \
     cells/ota2.spice layout/ota2.tcl

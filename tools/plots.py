@@ -38,7 +38,7 @@ def response(run, out):
 
 
 def tone(run, out):
-    path = run / "spec" / "tone" / "tt" / "tone.raw"
+    path = run / "spec" / "tone" / "tt" / "power_up.raw"
     plot = raw.find(raw.read(path), "Transient Analysis")
     time = plot.scale.real
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)

@@ -7,9 +7,9 @@ capacitor so that both sections' fitted poles reach F_TARGET_HZ / (1 + code) and
 A section's pole frequency goes as 1/sqrt(C1 C2) and its Q as sqrt(C2/C1), so C1 scales by (f/ft)(Q/Qt) and C2 by
 (f/ft)(Qt/Q). The four codes give four totals for three unknowns (base, band0, band1), an open bank counted at
 OPEN_LOAD of its units, solved by least squares on each code's relative error (code 00 weighted ten times) and
-rounded to coarse and fine units. The rounds do not settle on their own: the table alternates between placements,
-and the table that stands in tools/cascade_top.py took a last step by hand from the last round's figures
-(doc/design_notes.rst, "The band's pole frequencies did not follow 1/C").
+rounded to coarse and fine units. With each section fitted on its own response the rounds settle in three,
+alternating only between two placements of C1a one fine unit apart; the table in tools/cascade_top.py is the last
+round's of four.
 """
 import importlib.util
 import re
@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-F_TARGET_HZ = 37.5e6
+F_TARGET_HZ = 38.2e6
 Q_TARGET = {"a": 0.5412, "b": 1.3066}
 FINE_PER_COARSE = 34.4 / 849.0
 SECTIONS = {"a": ("c1a", "c2a"), "b": ("c1b", "c2b")}

@@ -3,6 +3,10 @@
 * writes cascade/ac.raw, committed, and make_cases.py cuts it short into cascade_truncated.raw.
 
 Vdrive drive 0 dc 0 ac 1
+xdut drive out rlc
+
+* the sections' junction is mid inside the cell, as in the cascade
+.subckt rlc drive out
 Rfirst drive first_mid 7354.7
 Lfirst first_mid mid 15.8314u
 Cfirst mid 0 1p
@@ -10,11 +14,12 @@ Ebuffer buffered 0 mid 0 1
 Rsecond buffered second_mid 3044.3
 Lsecond second_mid out 15.8314u
 Csecond out 0 1p
+.ends rlc
 
 .control
 set num_threads=1
 ac dec 50 100k 1g
-write cascade/ac.raw v(out) v(drive)
+write cascade/ac.raw v(out) v(xdut.mid) v(drive)
 .endc
 
 .end

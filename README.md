@@ -6,7 +6,7 @@ transimpedance stage and the ADC of the management channel:
 | product | what it is | state |
 |---|---|---|
 | Hosbiq | second-order Butterworth low-pass near 40 MHz, one VDBA-C biquad | drawn; every row of its specification met on the extraction in runs D and F, the start-up repaired against supply dips in between; two project rows for an input 50 mV off vcm pending |
-| Hosbiq4 | fourth-order Butterworth cascade of two such sections, four bands (40, 20, 13.3 and 10 MHz) and power-down | every block as transistors on its schematic, every row met at tt (runs E and F); not drawn yet, rows missed at other corners pending |
+| Hosbiq4 | fourth-order Butterworth cascade of two such sections, four bands (40, 20, 13.3 and 10 MHz) and power-down | every block as transistors on its schematic; in run J every row met at tt, and five rows missed away from it (pending); not drawn yet |
 
 ## Hosbiq
 
@@ -81,12 +81,16 @@ units with R1 below it.
 
 ![layout](doc/plots/layout.png)
 
-Three planted faults are caught in run D. The start-up fault (the start-up device's gate tied to vss, in the
-schematic and in the drawing) is caught by bias_settle. The model fault (OTA2's resistor unit drawn and netlisted
-at 2.3 um instead of 4.6 um, which halves its degeneration) is caught by the f0 row; it moves the model's f0 and Q
-from 36.82 MHz and 0.706 to 40.74 MHz and 0.915 at tt, and the extracted filter's f0 to 53.2 to 54.3 MHz at
-fast_cold (single-corner runs on the patched copy). The layout fault (R1 drawn at twice its squares) is caught by
-LVS. The plots show the response at every corner and the power-up with the 4 MHz tone at tt, both from run D.
+Three planted faults are caught. The start-up fault (the start-up device's gate tied to vss, in the schematic and
+in the drawing) is caught by function_typical, the tone after the supply ramp at tt (-39.75 dB against -1 dB on a
+patched copy; run D caught it by bias_settle, before each fault was aimed at its shortest row). The model fault
+(OTA2's resistor unit drawn and netlisted at 2.3 um instead of 4.6 um, which halves its degeneration) is caught by
+the peaking row, 1.37 dB at fast_cold; it moves the model's f0 and Q from 36.82 MHz and 0.706 to 40.74 MHz and
+0.915 at tt, and the extracted filter's f0 to 53.2 to 54.3 MHz at fast_cold (single-corner runs on the patched
+copy). The layout fault (R1 drawn at twice its squares) is caught by
+LVS. The plots show the response at every corner and the power-up with the 4 MHz tone at tt, both from run D. THD
+is read from a tone that starts from the operating point, and the function rows from the gain of a tone after the
+supply ramp (doc/design_notes.rst).
 
 ![response](doc/plots/response.png)
 ![tone](doc/plots/tone.png)
@@ -151,7 +155,7 @@ extracted filter's two-tone transient, its group delay within 0.6% up to 20 MHz 
 A return from a supply dip is a supply ramp, and the bias_settle row allows 5 us after it. The start-up bench
 also runs two 1 us dips of vdd (to 0 V and to 1.0 V, 10 ns edges) from the operating point at every corner, and
 the bias takes a fourth pull-up on its start-up detector, gated by d2, so that it restarts from any state that a dip
-leaves (doc/design_notes.rst). In run F (`bash .ci/run` on commit 75a3814, under Hosbiq4's results), on the drawn
+leaves (doc/design_notes.rst). In run F (`bash .ci/run` on commit 75a3814 in a clean clone), on the drawn
 biquad's extraction, the dips settle 1.30 to 1.95 us after
 the supply returns (single-corner runs before the fix gave up to 7.38 us), and the worst of ramps and dips is
 2.70 us (slow_hot, 10 ns ramp).
@@ -184,8 +188,8 @@ architecture-cascade in the shared documents; doc/design_review.rst holds its re
 
 | cell | what it is |
 |---|---|
-| cells/bias4.spice | the biquad's beta multiplier and start-up (with its dip pull-up), eight legs of 26.98 uA at tt (its block bench, `signoff sim signoff/hosbiq4.toml bias4`), pd that takes the multiplier's gates to their rails and disables the start-up, and ready, a delay from the bias's own settled state that holds every bank closed while pd is high and while the bias starts |
-| cells/ota_lin.spice, cells/ota_lin2.spice | the quieter transconductor, in the OTA1 and OTA2 positions: one tail held against the input common mode by a replica, an lvt pair near weak inversion, degenerated sources and mirror, a lead capacitor against the fold's lag |
+| cells/bias4.spice | the biquad's beta multiplier and start-up (with its dip pull-up), eight legs of 26.98 uA at tt (its block bench, `signoff sim signoff/hosbiq4.toml bias4`), pd that takes the multiplier's gates to their rails and disables the start-up, and ready, a delay charged by a 1/16 copy of a mirror unit from the moment the start-up lets go, which holds every bank closed while pd is high and while the bias starts and rises 0.9 to 2.1 us after pd falls or the supply returns |
+| cells/ota_lin.spice, cells/ota_lin2.spice | the quieter transconductor, in the OTA1 and OTA2 positions: one tail held against the input common mode by a replica, an lvt pair near weak inversion, a pair degeneration of short resistor units whose heads hold with temperature (so Gm follows a little over half of R's temperature term), degenerated sources and mirror, and a lead of two nfet gate capacitors against the fold's and mirror's lag |
 | cells/follower_fast.spice, cells/output_follower_fast.spice | the followers with poles about twice as high as the biquad's |
 | cells/bank.spice, cells/bank_fine.spice, cells/bank_driver.spice | a 0.85 pF unit and a 34 fF unit, each with its bottom-plate switch, and one gate driver for each bank |
 | spice/section.spice | one section without its capacitors and its W2 follower (hand-written) |
@@ -206,70 +210,76 @@ by hand (doc/design_notes.rst).
 | band1, band0 | input | band code, static, CMOS levels at vdd: 00 40 MHz, 01 20 MHz, 10 13.3 MHz, 11 10 MHz |
 | pd | input | power-down, high is off, CMOS level at vdd |
 
-### Results of Hosbiq4 at tt
+### Results of Hosbiq4
 
-Run E is a whole `signoff run signoff/hosbiq4.toml` of the schematic (nothing of Hosbiq4 is drawn yet), 639 s on 8
-cores: 521 s for the rows and 117 s for the two faults. It ended in SIGNOFF FAIL, because the rows that miss at
-other corners were not yet listed in signoff/pending; every row is met at tt. The figures:
+Run J is a whole `signoff run signoff/hosbiq4.toml` of the schematic (nothing of Hosbiq4 is drawn yet) on the cells,
+benches and capacitor table as committed with the wake, the model and the corner work; the wake bench then took a
+1 ns step, and takes 2 ns since (doc/design_notes.rst). Its rows ran for 729 s and its faults for 97 s on 8 cores.
+The worst figure of each row over the seven corners and four codes:
 
-| row | limit | tt, run E | status at tt | other corners |
+| row | limit | worst figure, run J | where | status |
 |---|---|---|---|---|
-| -3 dB frequency, code 00, 30 mismatch samples | 28 to 52 MHz | 36.32 to 37.87 MHz | met | 24.73 (slow_hot) to 54.11 MHz (fast_cold): pending |
-| -3 dB frequency, codes 01, 10, 11 | 14 to 26, 9.33 to 17.33, 7 to 13 MHz | 18.54, 12.35, 9.50 MHz | met | low at slow_hot and slow_cold, high at fast_cold: pending |
-| pole frequency ratio against code 00 | 3% or less | 2.04% | met | 4.45% to 5.71%: pending |
-| passband peaking, each code | 1.0 dB or less | 0.04 dB | met | 0.72 dB at fast_cold, met |
-| rejection at 5 f0, each code | 40 dB or more | 49.3 dB | met | 44.0 dB at fast_cold, met |
-| THD at f0/10, each code | -40 dB or better | -47.0 dB (code 00) | met | -43.2 dB at slow_cold, met |
-| THD of section A alone, code 00 | -46 dB or better | -50.7 dB | met | -47.4 dB at slow_cold, met |
-| THD of section B alone, code 00 | -46 dB or better | -56.3 dB | met | -51.5 dB at slow_cold, met |
-| THD with the input 50 mV above and below vcm | -40 dB or better | -41.3 dB (50 mV under) | met | -35.1 dB at slow_cold: pending |
-| tone gain at f0/10 after power-up, each code | -1 to +0.5 dB | -0.12 to -0.11 dB | met | -0.15 to -0.09 dB, met |
-| headroom, input at 0.75 and 1.05 V | 50 mV or more | not a corner of the row | | 31.2 mV at slow_cold_low_rc: pending |
-| output noise, 1 kHz to 200 MHz, each code | 300 uVrms or less | 232.7 uVrms (code 00) | met | 279.6 uVrms at slow_hot_low_rc, met |
-| phase margin of the four followers | 55 degrees or more | 60.4 degrees | met | 57.95 degrees at slow_hot_low_rc, met |
-| bias settled after ramps, dips and pd falling | 5 us or less | 2.84 us | met | 4.57 us at slow_hot_low_rc, met |
-| bias settled after a 100 us ramp (slow_cold only) | 5 us or less | | | 0 us, met |
-| band change, twelve changes from power-up | 1 us or less | 0 us | met | 0 us at every corner, met |
-| supply current, pd low, each code | 6.8 mA or less | 5.13 mA | met | tt only |
-| supply current, pd high | 1 uA or less | 0.31 uA | met | 0.55 uA at fast_hot_low_rc against 10 uA, met |
-| noise power over 4kT Gm, new transconductor against the biquad's OTA | 0.5 or less | 0.457 and 0.471 | met | 0.423 and 0.449 at slow_cold, met |
-| model f0 against the cascade | 5% or less | not built | | pending |
+| -3 dB frequency, code 00, 30 mismatch samples | 28 to 52 MHz | 27.73 / 53.10 MHz | slow_hot / fast_cold, sample 12 | missed: pending (28.06 to 51.71 MHz without mismatch) |
+| -3 dB frequency, code 01 | 14 to 26 MHz | 14.10 / 25.31 MHz | slow_hot / fast_cold | met |
+| -3 dB frequency, code 10 | 9.33 to 17.33 MHz | 9.48 / 16.73 MHz | slow_cold / fast_cold | met |
+| -3 dB frequency, code 11 | 7 to 13 MHz | 7.20 / 12.79 MHz | slow_cold / fast_cold | met |
+| pole frequency ratio against code 00 | 3% or less | 4.15% | slow_hot | missed: pending (0.28% at tt) |
+| passband peaking, each code | 1.0 dB or less | 0.13 dB | fast_hot_low_rc | met |
+| rejection at 5 f0, each code | 40 dB or more | 38.87 dB | fast_cold, code 00 | missed: pending |
+| THD at f0/10, each code | -40 dB or better | -42.55 dB | slow_cold, code 00 | met |
+| THD of section A alone, code 00 | -46 dB or better | -46.61 dB | slow_cold | met |
+| THD of section B alone, code 00 | -46 dB or better | -51.11 dB | slow_cold | met |
+| THD with the input 50 mV above and below vcm | -40 dB or better | -34.88 dB | slow_cold, 50 mV under | missed: pending |
+| tone gain at f0/10 from the operating point, each code | -1 to +0.5 dB | -0.145 dB | fast_hot_low_rc, code 10 | met |
+| headroom, input at 0.75 and 1.05 V | 50 mV or more | 37.0 mV | slow_hot_low_rc, 1.05 V | missed: pending |
+| output noise, 1 kHz to 200 MHz, each code | 300 uVrms or less | 268.0 uVrms | slow_hot_low_rc, code 00 | met |
+| phase margin of the four followers | 55 degrees or more | 58.1 degrees | slow_cold_low_rc | met |
+| bias settled after ramps, dips and pd falling | 5 us or less | 4.39 us | slow_hot_low_rc, 10 ns ramp | met |
+| bias settled after a 100 us ramp (slow_cold only) | 5 us or less | 0 us | slow_cold | met |
+| band change, twelve changes from power-up | 1 us or less | 0 us | every corner | met |
+| wake: 20 MHz tone from 5 us after pd falls and after a supply dip | within 1 dB of its gain before | 0.0065 dB | slow_cold_low_rc, after pd | met |
+| supply current, pd low, each code | 6.8 mA or less | 5.16 mA | tt | met |
+| supply current, pd high | 1 uA at tt, 10 uA hot | 0.34 uA / 0.58 uA | tt / fast_hot_low_rc | met |
+| noise power over 4kT Gm, new transconductor against the biquad's OTA | 0.5 or less | 0.481 | tt | met |
+| model f0 against the cascade, each code | 5% or less | 0.0038% | fast_hot_low_rc | met |
 
-The band change row reads 0 us because out, with the input at vcm, never leaves 20 mV of its new value after
-any of the twelve changes: the charge that the banks inject moves it by 11.1 to 15.7 mV at most over the corners
-(the band bench's step_mv in run E). The planted fault
-pd_disables_startup is caught by bias_settle in run E. bank_bits_swapped is caught by band_ratio at tt on a
-patched copy (22.97% against 2.04%), but signoff judges a fault only where its row passes without it, so it stands
-pending until band_ratio holds at every corner.
+Without mismatch the -3 dB frequency at code 00 lies inside its window at every corner (28.06 MHz at slow_hot to
+51.71 MHz at fast_cold, a spread of 1.843 against the window's 1.857), but the 30 samples spread it by about 1.7%
+each way. Each section is fitted on its own response (mid over the drive, out over mid). At code 00 Q_A runs from
+0.518 to 0.549 and Q_B from 1.298 to 1.352 over the corners, where run E's cells gave 1.119 to 1.536 for Q_B. The
+band change row reads 0 us because out, with the input at vcm, never leaves 20 mV of its new value after any of
+the twelve changes. The planted fault pd_disables_startup is caught by bias_settle in run J. bank_bits_swapped is
+caught by band_ratio at tt on a patched copy (22.97% against 2.04% in run E), but signoff judges a fault only where
+its row passes without it, so it stands pending until band_ratio holds at every corner.
 
-Run F is `bash .ci/run` on commit 75a3814 in a clean clone with an empty HOME: it repeated every figure of run E,
-the biquad ended in SIGNOFF OPEN with only its two rows for an input off vcm failing, and the drawing in SIGNOFF
-PASS. It took 1942 s (32.4 minutes) on 8 cores, over the 30-minute aim: signoff printed 896 s for the biquad's rows
-and 380 s for its faults, 462 s and 119 s for Hosbiq4's, and about 130 s for the drawing's checks. Run G, the same
-on commit a39e507 (documents and the pending list only), ended alike in 1762 s (29.4 minutes), so the aim is met
-only within the spread between runs. Run H, the same on commit b7173b6 (figure code and a docstring only), repeated
-every verdict and every failing figure but took 3061 s (51.0 minutes): signoff printed 1294 s for the biquad's rows
-and 700 s for its faults, 819 s and 158 s for Hosbiq4's. Hosbiq4's ngspice runs summed 6174 s against run E's
-3957 s (1.07 to 1.77 times by bench), and the biquad's tone, start-up and offset tone benches 1.44 to 1.66 times
-run F's: the same work on a slower machine. Run I, the same on commit 92f658c (measurement and tool code
-rearranged, no figure changed), ended alike in 2805 s (46.7 minutes): signoff printed 1292 s and 526 s for the
-biquad's rows and faults, 688 s and 198 s for Hosbiq4's. The aim is not met, and it stays in signoff/pending
-(ci_time).
+### Model of Hosbiq4
 
-Each bench's time in run E, summed over its runs (the runs share 8 cores, so the rows took 521 s):
+hosbiq/model4.py and the `model4` bench (hosbiq/blocks4.py) describe the cascade by its blocks measured in place:
+each section's loop, and the link between the sections, is opened at OTA1's inputs (each opened input follows its
+net at DC and takes its AC through a large capacitor), so that every OTA, follower, capacitor array and R1 is read
+under the load that it has in the cascade at each code and corner. The model reproduces the cascade's -3 dB
+frequency within 0.0038% (run J) and each section's 1/Q within 0.001 at all seven corners, and it prints each
+section's pole frequency and 1/Q split into its blocks. The split explains why section B's Q spread more than
+section A's (doc/design_notes.rst, "The cascade's model, and why section B's Q spreads").
+
+### Bench time
+
+Each bench's time in run J, summed over its runs (the runs share 8 cores, so the rows took 729 s):
 
 | bench | runs | summed | longest run |
 |---|---|---|---|
-| ac | 217 | 1137 s | 16 s |
-| tone | 42 | 1081 s | 38 s |
-| tone_section | 7 | 201 s | 32 s |
-| noise | 28 | 206 s | 10 s |
-| stability | 7 | 59 s | 10 s |
-| startup | 15 | 596 s | 96 s |
-| band | 7 | 483 s | 77 s |
-| supply | 8 | 137 s | 23 s |
-| headroom | 8 | 45 s | 7 s |
-| transconductor | 2 | 57 s | 29 s |
+| ac | 217 | 1066 s | 25 s |
+| tone | 42 | 921 s | 34 s |
+| tone_section | 7 | 146 s | 24 s |
+| noise | 28 | 151 s | 8 s |
+| stability | 7 | 46 s | 8 s |
+| startup | 15 | 502 s | 68 s |
+| wake | 14 | 1235 s | 108 s |
+| band | 7 | 543 s | 89 s |
+| supply | 8 | 107 s | 16 s |
+| headroom | 8 | 39 s | 9 s |
+| transconductor | 2 | 65 s | 35 s |
+| model4 | 7 | 429 s | 131 s |
 
 ## Getting started
 
@@ -304,8 +314,8 @@ writes Hosbiq4's top from tools/cascade_top.py and joins it with its leaves into
 | xschem/ | the leaf schematics, typed out from cells/ by tools/schematic.py, netlisted by xschem |
 | spice/ | the biquad's top (hosbiq.spice), hand-written: bias, two OTAs, two followers, C1, C2, R1; Hosbiq4's section (section.spice, hand-written) and its top (hosbiq4.spice, written by tools/cascade_top.py) |
 | layout/ | one Magic script per drawn block (bias, ota, ota2, follower, output_follower, and passives for C1, C2 and R1) and the top (hosbiq.tcl), all with the kit's device generators. The blocks share their met4 pads, power straps and move to the origin through access.tcl |
-| benches/ | testbenches of the biquad (ac, tone, tone_offset, noise, stability, startup, ota_supply, and fold_current for the crossings), of Hosbiq4 (hosbiq4/: ac, tone, tone_section, noise, stability, startup, band, supply) and of each block (blocks/, with the transconductor bench that compares the new cells with the biquad's OTAs) |
-| hosbiq/ | the error budget, the raw-file reader, the measurements that turn waveforms into figures (figures.py for the biquad; figures4.py, cascade.py with the fourth-order fit and band.py for Hosbiq4; headroom.py for both), the model of the biquad (model.py) and its block benches (blocks.py) |
+| benches/ | testbenches of the biquad (ac, tone, tone_offset, noise, stability, startup, ota_supply, and fold_current for the crossings), of Hosbiq4 (hosbiq4/: ac, tone, tone_section, noise, stability, startup, wake, band, supply) and of each block (blocks/, with the transconductor bench that compares the new cells with the biquad's OTAs) |
+| hosbiq/ | the error budget, the raw-file reader, the measurements that turn waveforms into figures (figures.py for the biquad; figures4.py, cascade.py with the fourth-order fit and band.py for Hosbiq4; headroom.py for both), the model of the biquad (model.py) and its block benches (blocks.py), the cascade's model (model4.py) and its bench of the blocks in place (blocks4.py) |
 | signoff/ | the configurations (hosbiq.toml for the biquad's rows, hosbiq_layout.toml for its drawing, hosbiq4.toml for the cascade's rows), the locked limits and the pending list |
 | tests/ | pytest cases of the measurements and tools, and the planted faults |
 | tools/ | the generators: typed-out schematics (schematic.py), Hosbiq4's top (cascade_top.py) and its capacitor placement (tune_cascade.py), the planted faults (make_fault.sh), the crossings, the records and the datasheet |
