@@ -262,24 +262,41 @@ frequency within 0.0038% (run J) and each section's 1/Q within 0.001 at all seve
 section's pole frequency and 1/Q split into its blocks. The split explains why section B's Q spread more than
 section A's (doc/design_notes.rst, "The cascade's model, and why section B's Q spreads").
 
-### Bench time
+### CI time
 
-Each bench's time in run J, summed over its runs (the runs share 8 cores, so the rows took 729 s):
+Run K is `bash .ci/run` on commit e1f8906 in a clean clone with an empty HOME: it exited 0 in 1529 s (25.5 minutes)
+on 8 cores, with 127 tests passed, hosbiq in SIGNOFF OPEN with only its two rows for an input off vcm failing,
+hosbiq4 in SIGNOFF OPEN with every failing figure of run J repeated, and hosbiq_layout in SIGNOFF PASS. signoff
+printed 540 s for the biquad's rows and 211 s for its faults (769 s and 367 s in the last clean-clone run before
+the benches were cut), 618 s and 79 s for Hosbiq4's, and 16 to 29 s for each of the drawing's checks. Each bench's
+time in run K, summed over its runs:
 
-| bench | runs | summed | longest run |
-|---|---|---|---|
-| ac | 217 | 1066 s | 25 s |
-| tone | 42 | 921 s | 34 s |
-| tone_section | 7 | 146 s | 24 s |
-| noise | 28 | 151 s | 8 s |
-| stability | 7 | 46 s | 8 s |
-| startup | 15 | 502 s | 68 s |
-| wake | 14 | 1235 s | 108 s |
-| band | 7 | 543 s | 89 s |
-| supply | 8 | 107 s | 16 s |
-| headroom | 8 | 39 s | 9 s |
-| transconductor | 2 | 65 s | 35 s |
-| model4 | 7 | 429 s | 131 s |
+| configuration | bench | runs | summed | longest run |
+|---|---|---|---|---|
+| hosbiq | ac | 157 | 1088 s | 11 s |
+| hosbiq | tone | 7 | 1166 s | 180 s |
+| hosbiq | tone_offset | 14 | 634 s | 52 s |
+| hosbiq | startup | 22 | 686 s | 57 s |
+| hosbiq | noise | 7 | 67 s | 15 s |
+| hosbiq | stability | 7 | 11 s | 2 s |
+| hosbiq | headroom | 16 | 126 s | 13 s |
+| hosbiq | ota_supply | 7 | 5 s | 1 s |
+| hosbiq | model | 7 | 233 s | 39 s |
+| hosbiq4 | ac | 217 | 878 s | 14 s |
+| hosbiq4 | tone | 42 | 921 s | 30 s |
+| hosbiq4 | tone_section | 7 | 161 s | 29 s |
+| hosbiq4 | noise | 28 | 174 s | 9 s |
+| hosbiq4 | stability | 7 | 50 s | 9 s |
+| hosbiq4 | startup | 15 | 482 s | 79 s |
+| hosbiq4 | wake | 14 | 666 s | 63 s |
+| hosbiq4 | band | 7 | 462 s | 73 s |
+| hosbiq4 | supply | 8 | 119 s | 19 s |
+| hosbiq4 | headroom | 8 | 56 s | 15 s |
+| hosbiq4 | transconductor | 2 | 70 s | 36 s |
+| hosbiq4 | model4 | 7 | 408 s | 116 s |
+
+The biquad's tone, start-up and offset tone benches summed 2348 s, 1659 s and 1208 s in run F. The summed time of
+a run is taken from its run folder, from its first file written to its last.
 
 ## Getting started
 
