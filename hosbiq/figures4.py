@@ -31,16 +31,16 @@ def ac(folder):
         transfer = plot["v(out)"] / plot["v(drive)"]
         if "v(xdut.mid)" not in plot:
             raise raw.RawError("ac.raw holds no v(xdut.mid), which each section's fit needs")
+        first = plot["v(xdut.mid)"] / plot["v(drive)"]
         # each section on its own response: the fourth-order fit trades the low-Q section against its delay
-        (fa, qa), (fb, qb) = cascade.fit_sections(frequency, plot["v(xdut.mid)"] / plot["v(drive)"],
-                                                  plot["v(out)"] / plot["v(xdut.mid)"])
+        (fa, qa), (fb, qb) = cascade.fit_sections(frequency, first, plot["v(out)"] / plot["v(xdut.mid)"])
         poles.append((fa, fb))
         figures[f"f3db_c{code}_mhz"] = cascade.corner_frequency(frequency, transfer) / 1e6
         figures[f"fa_c{code}_mhz"], figures[f"qa_c{code}"] = fa / 1e6, qa
         figures[f"fb_c{code}_mhz"], figures[f"qb_c{code}"] = fb / 1e6, qb
         figures["peaking_db"].append(measure.peaking_db(frequency, transfer))
         figures["rejection_5f0_db"].append(measure.rejection_db(frequency, transfer, 5 * nominal(code)))
-        figures[f"peaking_a_c{code}_db"] = measure.peaking_db(frequency, plot["v(xdut.mid)"] / plot["v(drive)"])
+        figures[f"peaking_a_c{code}_db"] = measure.peaking_db(frequency, first)
     # each section's pole frequency against its own at code 00, one value per section and code
     for code in range(1, len(runs)):
         for section in (0, 1):

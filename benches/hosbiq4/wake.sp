@@ -2,10 +2,11 @@
 
 .param vdd=1.8 vcm=0.9 dip=0
 .param event_at=1.5u
+.param returns={event_at + (1 - dip) * 2.001u + dip * 1.02u}
 * the tone's steady-state gain is read before the event, its gain after it from 5 us after the event's end
 .csparam steady_start=0.7u
-.csparam event_end={event_at + (1 - dip) * 2.001u + dip * 1.02u}
-.csparam stop_time={event_at + (1 - dip) * 2.001u + dip * 1.02u + 6u}
+.csparam event_end={returns}
+.csparam stop_time={returns + 6u}
 
 Vsupply vdd 0 dc {vdd} PWL(0 {vdd} {event_at} {vdd} {event_at + 10n} {vdd * (1 - dip)} {event_at + 1.01u}
 + {vdd * (1 - dip)} {event_at + 1.02u} {vdd})
