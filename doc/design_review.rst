@@ -9,12 +9,13 @@ filter's extraction, before the model was added, whose figures by corner are in 
 whose figures are in doc/crossings.md. Run D, ``make test`` on commit cc419b6 with the model, its fault and the
 long records in place, repeated every figure of run B and ended in SIGNOFF PASS for both configurations.
 Rows 21 to 27 are the seven findings of the review of the cascade's plan, rows 28 and 29 the two repairs to
-the drawn biquad that a later review asked for, and rows 30 to 35 the six findings of the review of the cascade's
-corners. "Run J" is ``signoff run signoff/hosbiq4.toml`` on the schematic of the cascade's cells as committed
-with the wake, the model and the corner work. "Run E" is a whole ``signoff run signoff/hosbiq4.toml`` of the
-cascade's schematic, whose figures are in the README. "Run F" is ``bash .ci/run`` on commit 75a3814 in a clean
-clone: hosbiq ended in SIGNOFF OPEN with only its two rows for an input off vcm failing, hosbiq_layout in SIGNOFF
-PASS, and hosbiq4 in SIGNOFF OPEN with every figure of run E repeated.
+the drawn biquad that a later review asked for, rows 30 to 35 the six findings of the review of the cascade's
+corners, and row 36 how the documents read f0 and Q. "Run J" is ``signoff run signoff/hosbiq4.toml`` on the
+schematic of the cascade's cells as committed with the wake, the model and the corner work. "Run E" is a whole
+``signoff run signoff/hosbiq4.toml`` of the cascade's schematic, whose figures are in the README. "Run F" is
+``bash .ci/run`` on commit 75a3814 in a clean clone: hosbiq ended in SIGNOFF OPEN with only its two rows for an
+input off vcm failing, hosbiq_layout in SIGNOFF PASS, and hosbiq4 in SIGNOFF OPEN with every figure of run E
+repeated.
 
 .. list-table::
    :header-rows: 1
@@ -314,3 +315,8 @@ PASS, and hosbiq4 in SIGNOFF OPEN with every figure of run E repeated.
        peaking (doc/design_notes.rst, "Benches started from power-up where no row needed it").
      - CI time of the clean-clone run, in the README; tests/test_measure.py (gain after power-up, a missing
        power-up run fails, a dead operating point fails).
+   * - 36
+     - The fitted f0 taken for the pole frequency: the extracted filter's dominant pole pair lies lower.
+     - minor
+     - Datasheet and README say f0 and Q are the best-fitting second-order low-pass's, and why the poles lie lower.
+     - Datasheet, README.

@@ -265,7 +265,13 @@ def datasheet(arguments):
     lines += ["", "Electrical characteristics", "--------------------------", "",
               f"Rows of the specification and of the project, by corner, from {run}. A cell with a range gives the "
               "least and greatest of its runs at that corner (mismatch samples, supply ramps, input levels, or one "
-              "figure per follower or OTA). An empty cell is a corner where the row does not run.", ""]
+              "figure per follower or OTA). An empty cell is a corner where the row does not run.", "",
+              "Every f0 and Q below, including the model's and the drawn filter's, belongs to the second-order "
+              "low-pass whose squared magnitude best fits the response below 1.5 f0. We fit 1/|H|^2 by least "
+              "squares with relative weights (fit_biquad in hosbiq/measure.py). On an ideal biquad these are the w0 "
+              "and Q of the equation above. On the extracted filter the blocks' parasitic zeros lift the magnitude "
+              "near f0, so the natural frequency of the dominant complex pole pair lies below the fitted f0. The f0 "
+              "rows are met as the fit reads them.", ""]
     header = ("row", "limit", "unit", "source") + tuple(CORNERS)
     characteristic_rows = []
     for name, what, source, decimals in ROWS:

@@ -68,6 +68,13 @@ corner.
 | OTA Gm change from 1.62 to 1.98 V (project row) | 0.4% or less | 0.40% (0.396) | slow_hot_low_rc | schematic | met |
 | f0 of the drawn filter (layout configuration) | 28 to 52 MHz | 29.00 / 49.26 MHz | slow_hot / fast_cold | extracted | met |
 
+Every f0 and Q in the table above, in the table of Q below and in the datasheet, including the model's and the
+drawn filter's, belongs to the second-order low-pass whose squared magnitude best fits the response below 1.5 f0.
+We fit 1/|H|^2 by least squares with relative weights (fit_biquad in hosbiq/measure.py). On an ideal biquad these
+are the w0 and Q of H(s) above. On the extracted filter the blocks' parasitic zeros lift the magnitude near f0, so
+the natural frequency of the dominant complex pole pair lies below the fitted f0. The f0 rows are met as the fit
+reads them.
+
 Q, fitted on the extracted filter's response without mismatch, by corner:
 
 | tt | slow_cold | slow_hot | slow_cold_low_rc | fast_cold | slow_hot_low_rc | fast_hot_low_rc |
