@@ -16,7 +16,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from hosbiq import blocks, budget  # noqa: E402
+from hosbiq import blocks, budget, measure  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "slow_cold_low_rc", "fast_cold", "slow_hot_low_rc", "fast_hot_low_rc"]
 LOCKED = CORNERS[:5]
@@ -267,11 +267,11 @@ def datasheet(arguments):
               "least and greatest of its runs at that corner (mismatch samples, supply ramps, input levels, or one "
               "figure per follower or OTA). An empty cell is a corner where the row does not run.", "",
               "Every f0 and Q below, including the model's and the drawn filter's, belongs to the second-order "
-              "low-pass whose squared magnitude best fits the response below 1.5 f0. We fit 1/|H|^2 by least "
-              "squares with relative weights (fit_biquad in hosbiq/measure.py). On an ideal biquad these are the w0 "
-              "and Q of the equation above. On the extracted filter the blocks' parasitic zeros lift the magnitude "
-              "near f0, so the natural frequency of the dominant complex pole pair lies below the fitted f0. The f0 "
-              "rows are met as the fit reads them.", ""]
+              f"low-pass whose squared magnitude best fits the response below {measure.FIT_SPAN:g} f0. We fit "
+              "1/|H|^2 by least squares with relative weights (fit_biquad in hosbiq/measure.py). On an ideal biquad "
+              "these are the w0 and Q of the equation above. On the extracted filter the blocks' parasitic zeros "
+              "lift the magnitude near f0, so the natural frequency of the dominant complex pole pair lies below "
+              "the fitted f0. The f0 rows are met as the fit reads them.", ""]
     header = ("row", "limit", "unit", "source") + tuple(CORNERS)
     characteristic_rows = []
     for name, what, source, decimals in ROWS:
